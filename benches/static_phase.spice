@@ -1,0 +1,23 @@
+.include benches/supplies.spice
+Vclock clk 0 {vdd}
+Vinp inp_source 0 0.3
+Vinn inn_source 0 0.3
+
+Xbias iref vbp vref vdd vss bias
+Xclock clk phi1 phi2 phi2d vdd vss clockgen
+Xbranch inp inn xp xn gp gn outp outn vref phi1 phi2 phi2d vss branch
+Xopamp_p vref forward outp gp vref phi1 phi2 vbp vdd vss opamp
+Xopamp_n vref gn outn gn vref phi1 phi2 vbp vdd vss opamp
+Xwiring xp xn gp gn outp outn vref vbp phi1 phi2 phi2d vss wiring
+
+* LOOP BREAK
+* between the virtual ground and the p-side op-amp's input gate
+Vinject forward gp dc 0 ac 0
+Iinject 0 gp dc 0 ac 0
+
+* HOLD DC PATHS
+* g has no DC path in hold. These set out = g + Vset at DC and are open above a few hundred Hz.
+Lpath_p outp set_p 1e6
+Vset_p set_p gp dc 0
+Lpath_n outn set_n 1e6
+Vset_n set_n gn dc 0

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand with the
+kit's figures, once for ordinary operation, once for limits and mode changes and once for the
+budgets. The table keeps every fault that was shown with a failing case, the fix that the plan
+took and the bench figure or run that covers it now. Rows whose covering part is not built yet
+say so and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_hot, full-scale sample. Every hold is a rising step, and a class-A NMOS output stage
+       pulls up only with its 170 uA load into Cc and the load (about 21 V/us), which leaves
+       0.15 to 0.4 % error.
+     - serious
+     - Class-AB second stage: the PMOS load gate is coupled from the first stage by a MIM and
+       biased from vbp through a large rppd. Slew is budgeted in both directions.
+     - ``step.settle_error_pct`` at 0.35 V input common mode, every corner (settling row).
+   * - ff_hot. The open reset switch leaks 30 to 40 nA, so the held output droops 12 to
+       19 mV/us, and a final value read late in a stretched hold drifts by 0.18 % of the step.
+     - serious
+     - T-switch reset with its midpoint tied to vref in phi2. The final value is a line fitted
+       late in the stretched hold and extrapolated back to the read instant.
+     - ``step.droop_mv_us`` and ``step.settle_error_pct`` at ff_hot.
+   * - ff_hot, full scale. When S1 closes, x falls 0.5 V in 0.1 ns and drags g near 0 V, so
+       the off switches at g leak signal-dependent charge (HD3 estimated at -59 to -64 dBc).
+     - serious
+     - g-side C2 switches close on phi2, S1 and the x-side switches on phi2d about 1 ns later,
+       so C2 shares the step. T-switch reset and class-AB slew shorten the window.
+     - ``tone.g_min_v`` at every corner (read at ff_hot), and the thd row.
+   * - Hold-phase loop and noise decks. g touches only capacitors, gates and off devices, so
+       the operating point leaves the output where leakage puts it.
+     - serious
+     - The decks give g a DC path through a 1 MH inductor and a source that sets the output,
+       open at loop frequencies.
+     - ``loop.pm_hold_deg`` printed at outputs of 0.28, 0.48 and 0.68 V, every corner.
+   * - Noise at ff_hot. The plan left out the reset switch's kT/(Cf + CL), the C2 switches and
+       the (C1 + Cin)/Cf gain of the sampled op-amp noise; with 2.5 pF the estimate reached
+       195 to 199 uV.
+     - serious
+     - C1 = C2 = Cf = 3 pF. The estimate integrates .noise of the frozen island charge in reset
+       and of the output in hold, so every switch, resistor and op-amp term is in it.
+     - ``noise.noise_uvrms`` (with ``noise_reset_uvrms`` and ``noise_hold_uvrms``), every corner.
+   * - CI time. The first records and fault reruns added up to about 160 CPU minutes.
+     - serious
+     - tone with 32 held samples at 15/32 fs, feedthrough with 13 at 6/13 fs, offset over 4
+       cycles, noise from .noise alone.
+     - CPU time of each bench at tt and the CI wall time, recorded in the README.
+   * - The nulling-resistor fault aimed at pm_hold. The right-half-plane zero costs only 12 to
+       24 deg at the 40 MHz hold crossover, so the fault can pass.
+     - serious
+     - The fault names the pm_reset row, where it costs 47 to 55 deg.
+     - Not built yet: the fault entries stand in ``signoff/pending``.
+   * - vref from rppd under 2 kOhm needs about 100 uA, missing from the bias budget, and vref
+       follows rppd (0.18 to 0.23 V), which lifts the top output to 0.77 V at ss_hot.
+     - minor
+     - Bias budget of 100 uA; gain required up to 0.77 V.
+     - ``power.power_mw``; the tone bench at ss_hot.
+   * - The input pair needs L near 0.5 um, so its gates put about 0.8 pF on g and beta falls
+       from 0.32 to 0.30.
+     - minor
+     - Budgets carry Cin = 0.9 pF and beta = 0.30.
+     - The settling row.
+   * - One missing C2 unit of eight moves feedthrough only to about -54 dB, which passes.
+     - minor
+     - The layout fault names lvs.
+     - Not built yet: layout and its fault stand in ``signoff/pending``.
+   * - The circuit fault that must move a model figure pointed at a noise figure the model did
+       not print.
+     - minor
+     - The noise row is the model's noise estimate, so a capacitor fault moves it.
+     - Not built yet: the fault entries stand in ``signoff/pending``.
+   * - Offset over the mismatch run. cap_cmim draws 1 % per instance whatever its size, and each
+       half multiplies the 0.3 V input common mode by its own C1/Cf, so single capacitors give
+       6 mV sigma and the worst of 30 samples reaches about 15 mV.
+     - serious
+     - C1, C2 and Cf are each eight repeated unit instances (no m=).
+     - ``offset.offset_mv`` over 30 samples at tt.
+   * - The thd row binds on the extracted core, but a configuration of kind models judges the
+       schematic. If extracted wiring on g and in the op-amp cost a few dB, the schematic could
+       still show the row as met.
+     - serious
+     - When branch and opamp are drawn, tone simulates their extracted netlists without their
+       estimated wiring. Until then thd is met on the schematic only.
+     - Not built yet: the layout entry in ``signoff/pending`` carries this rule.
+
+Cases worked through that held: switch overdrive at ss_cold (reset switch about 0.13 V, S1 about
+0.4 V), tail headroom of the PMOS pair at ss_cold (0.16 to 0.25 V), inputs down to 0.05 V with 6 dB
+of overdrive (recovery in one cycle), start-up of the NOR clock generator and of the reset loop,
+the charge equation with its sign and offset gain, the op-amp share of the offset, and feedthrough
+cancellation under a mismatch of k between the halves.
