@@ -5,9 +5,10 @@
 .param period=100n start=50n cycles=6 count=13 warmup=4
 .param fin={cycles/count/period} amplitude=0.2 vcm=0.3
 
-* The tone starts 3 ns after clk falls, once phi1 has opened, and stops as clk rises,
-* so every sample sees the input at vcm.
-Vgate gate 0 PULSE(0 1 {start+period/2+3n} 100p 100p {period/2-3n-200p} {period})
+* The tone starts 6 ns after clk falls, once phi2d has closed S1 at every corner, and stops as
+* clk rises, so every sample sees the input at vcm. A tone that starts in the non-overlap gap
+* steps x before S1 closes and measures op-amp settling instead of feedthrough.
+Vgate gate 0 PULSE(0 1 {start+period/2+6n} 100p 100p {period/2-6n-200p} {period})
 
 .control
 save outp outn

@@ -1,6 +1,7 @@
 .csparam period={period} start={start} cycles={cycles} count={count} warmup={warmup} amplitude={amplitude}
 
-Vclock clock_source 0 PULSE(0 {vdd} {start} 100p 100p {period/2-100p} {period})
+* clk starts high, so that the operating point is found in reset, where g has a DC path
+Vclock clock_source 0 PULSE({vdd} 0 {start-period/2} 100p 100p {period/2-100p} {period})
 Binp inp_source 0 V = {vcm} + {amplitude} * sin(2 * pi * {fin} * time) * v(gate)
 Binn inn_source 0 V = {vcm} - {amplitude} * sin(2 * pi * {fin} * time) * v(gate)
 

@@ -30,7 +30,8 @@ def pwl(points):
 
 def main():
     rises, stop = rise_times()
-    clock = [(0.0, 0)]
+    # clk starts high, so that the operating point is found in reset, where g has a DC path
+    clock = [(0.0, "{vdd}"), (EDGE, 0)]
     for rise in rises:
         high = rise + PERIOD / 2
         clock += [(rise, 0), (rise + EDGE, "{vdd}"), (high, "{vdd}"), (high + EDGE, 0)]

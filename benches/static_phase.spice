@@ -10,6 +10,9 @@ Xopamp_p vref forward outp gp vref phi1 phi2 vbp vdd vss opamp
 Xopamp_n vref gn outn gn vref phi1 phi2 vbp vdd vss opamp
 Xwiring xp xn gp gn outp outn vref vbp phi1 phi2 phi2d vss wiring
 
+* The operating point at ss_cold needs the reset state as a start.
+.nodeset v(phi1)={vdd} v(phi2)=0 v(phi2d)=0 v(gp)=0.2 v(gn)=0.2 v(outp)=0.2 v(outn)=0.2
+
 * LOOP BREAK
 * between the virtual ground and the p-side op-amp's input gate
 Vinject forward gp dc 0 ac 0

@@ -1,12 +1,14 @@
 .subckt bias iref vbp vref vdd vss
 
 * NMOS LOW-VOLTAGE CASCODE MIRROR
+* Rb holds the cascode gates above the mirror gates. The bottom devices then sit near
+* their vdsat, because at 1.0 V and 125 C the whole stack under vbp gets only 0.27 V.
 XRb iref gate_mirror vss rppd w=0.5u l=14u
-XMcascode_in gate_mirror iref source_in vss sg13_lv_nmos w=64u l=0.5u ng=8
+XMcascode_in gate_mirror iref source_in vss sg13_lv_nmos w=64u l=0.5u ng=8    ; weak inversion, low vdsat
 XMmirror_in source_in gate_mirror vss vss sg13_lv_nmos w=16u l=8u ng=2
 XMcascode_ref vbp iref source_ref vss sg13_lv_nmos w=64u l=0.5u ng=8
 XMmirror_ref source_ref gate_mirror vss vss sg13_lv_nmos w=16u l=8u ng=2
-XMcascode_gen gate_gen iref source_gen vss sg13_lv_nmos w=32u l=0.5u ng=4
+XMcascode_gen gate_gen iref source_gen vss sg13_lv_nmos w=32u l=0.5u ng=4     ; half a copy, 5 uA
 XMmirror_gen source_gen gate_mirror vss vss sg13_lv_nmos w=8u l=8u ng=1
 
 * PMOS REFERENCE UNIT
@@ -15,9 +17,13 @@ XCvbp1 vbp vdd cap_cmim w=30u l=30u
 XCvbp2 vbp vdd cap_cmim w=30u l=30u
 XCvbp3 vbp vdd cap_cmim w=30u l=30u
 
-* VREF REPLICA
+* VREF CURRENT
 XMgen_diode gate_gen gate_gen vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMgen_source follow gate_gen vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+
+* VREF REPLICA
+* 5 uA into 20 resistor units sets vref. The replica runs at the follower's current density,
+* so the follower source copies the quiet node.
 XMreplica follow follow quiet vss sg13_lv_nmos w=12u l=2u ng=1
 XR1_1 quiet r1 vss rppd w=1u l=7.25u
 XR1_2 r1 r2 vss rppd w=1u l=7.25u
@@ -39,19 +45,26 @@ XR1_17 r16 r17 vss rppd w=1u l=7.25u
 XR1_18 r17 r18 vss rppd w=1u l=7.25u
 XR1_19 r18 r19 vss rppd w=1u l=7.25u
 XR1_20 r19 vss vss rppd w=1u l=7.25u
-XCfollow1 follow vss cap_cmim w=30u l=30u
+
+* replica decoupling
+* The follower gate-source capacitance couples every vref kick into follow. These caps keep
+* that share small and also filter the noise of the 39 kohm chain.
 XCquiet1 quiet vss cap_cmim w=30u l=30u
 XCquiet2 quiet vss cap_cmim w=30u l=30u
 XCquiet3 quiet vss cap_cmim w=30u l=30u
+XCfollow1 follow vss cap_cmim w=30u l=30u
+XCfollow2 follow vss cap_cmim w=30u l=30u
 XCfollow3 follow vss cap_cmim w=30u l=30u
 XCfollow4 follow vss cap_cmim w=30u l=30u
 XCfollow5 follow vss cap_cmim w=30u l=30u
 XCfollow6 follow vss cap_cmim w=30u l=30u
-XCfollow2 follow vss cap_cmim w=30u l=30u
 
 * VREF FOLLOWER
-XMfollower vdd follow vref vss sg13_lv_nmos w=240u l=2u ng=24
-XR2 vref vss vss rppd w=1u l=7.25u
+* The follower lowers the vref source impedance to about 350 ohm, because a bare 2 kohm
+* with tens of pF cannot recover from a kick within one cycle. Its drain sits on vdd, so DIBL
+* moves vref by about 20 mV/V with the supply.
+XMfollower vdd follow vref vss sg13_lv_nmos w=240u l=2u ng=24    ; 20 replicas, about 100 uA
+XR2 vref vss vss rppd w=1u l=7.25u                              ; one unit, 1.93 kohm
 XCvref1 vref vss cap_cmim w=50u l=50u
 XCvref2 vref vss cap_cmim w=50u l=50u
 XCvref3 vref vss cap_cmim w=50u l=50u

@@ -1,16 +1,17 @@
 .subckt branch inp inn xp xn gp gn outp outn vref phi1 phi2 phi2d vss
 
 * INPUT RESISTORS
+* 1.5 kohm, (R + 100 ohm)(C1 + Cx) near 5 ns at typical
 XRP inp xp vss rppd w=2u l=11.3u
 XRN inn xn vss rppd w=2u l=11.3u
 
 * S1 PAIR
-* 20 um keeps Ron under R/30 at ss_cold and ss_hot
-XS1P xp phi2d vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-XS1N xn phi2d vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* 24 um keeps Ron under R/30 at ss_cold and ss_hot
+XS1P xp phi2d vss vss sg13_lv_nmos w=24u l=0.13u ng=4
+XS1N xn phi2d vss vss sg13_lv_nmos w=24u l=0.13u ng=4
 
 * SAMPLING CAPACITORS
-* eight 0.375 pF units each, repeated so every unit draws its own mismatch
+* 3 pF as eight 0.375 pF squares, repeated so every unit draws its own mismatch
 XC1P1 gp xp cap_cmim w=15.76u l=15.76u
 XC1P2 gp xp cap_cmim w=15.76u l=15.76u
 XC1P3 gp xp cap_cmim w=15.76u l=15.76u
@@ -65,15 +66,17 @@ XC2N7 top_n bottom_n cap_cmim w=15.76u l=15.76u
 XC2N8 top_n bottom_n cap_cmim w=15.76u l=15.76u
 
 * CROSS CAPACITOR RESET
+* under 0.6 ns with 3 pF at the slow corners
 XMTOPRP top_p phi1 vref vss sg13_lv_nmos w=12u l=0.13u ng=2
 XMTOPRN top_n phi1 vref vss sg13_lv_nmos w=12u l=0.13u ng=2
-XMBOTRP bottom_p phi1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMBOTRN bottom_n phi1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMBOTRP bottom_p phi1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMBOTRN bottom_n phi1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * CROSS CAPACITOR TRANSFER
 XMTOPGP top_p phi2 gp vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMTOPGN top_n phi2 gn vss sg13_lv_nmos w=16u l=0.13u ng=4
 * the p-side C2 takes the n-side attenuated input and vice versa
+* Ron under a tenth of R, since it sits in series with C2 only
 XMBOTXP bottom_p phi2d xn vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMBOTXN bottom_n phi2d xp vss sg13_lv_nmos w=8u l=0.13u ng=2
 

@@ -4,32 +4,44 @@
 Xtail tail vbp vdd vdd sg13_lv_pmos w=72u l=1u ng=36 ; 36 units: 360 uA
 
 * INPUT PAIR
-Xinn diode inn tail tail sg13_lv_pmos w=300u l=0.35u ng=20
+* The bulks go to the tail node. The lower threshold leaves the tail about 0.27 V at ss_cold with vref at 0.23 V.
+Xinn diode inn tail tail sg13_lv_pmos w=300u l=0.35u ng=20 ; 105 um2: 0.3 mV pair sigma, 0.5 pF at inn
 Xinp first inp tail tail sg13_lv_pmos w=300u l=0.35u ng=20
 
 * MIRROR LOAD
-Xdiode diode diode vss vss sg13_lv_nmos w=120u l=0.5u ng=24
-Xmirror first diode vss vss sg13_lv_nmos w=120u l=0.5u ng=24
+* The mirror runs at a third of the driver current density. This lets first swing lower before the
+* mirror leaves saturation, which the pull-up needs for slew at the hot corners. It costs about 5 mV
+* of systematic offset, the same in both op-amps.
+Xdiode diode diode vss vss sg13_lv_nmos w=150u l=0.5u ng=30
+Xmirror first diode vss vss sg13_lv_nmos w=150u l=0.5u ng=30
 
 * OUTPUT STAGE
-Xdriver out first vss vss sg13_lv_nmos w=100u l=0.5u ng=20
+Xdriver out first vss vss sg13_lv_nmos w=80u l=0.5u ng=16
 Xload out gate_load vdd vdd sg13_lv_pmos w=56u l=1u ng=28 ; 28 units: 280 uA
-Xcouple1 first gate_load cap_cmim w=31.6u l=31.6u
+
+* CLASS-AB COUPLING
+Xcouple1 first gate_load cap_cmim w=31.6u l=31.6u ; 3 x 1.5 pF
 Xcouple2 first gate_load cap_cmim w=31.6u l=31.6u
-Xbias1 gate_load bias1 vss rppd w=0.5u l=480u
+Xcouple3 first gate_load cap_cmim w=31.6u l=31.6u
+Xbias1 gate_load bias1 vss rppd w=0.5u l=480u ; 4 x 250 kohm, corner near 30 kHz
 Xbias2 bias1 bias2 vss rppd w=0.5u l=480u
 Xbias3 bias2 bias3 vss rppd w=0.5u l=480u
 Xbias4 bias3 vbp vss rppd w=0.5u l=480u
+* The resistors alone take microseconds to restore the pull-up bias after power-up or an overload,
+* so gate_load is also pulled to vbp in every reset phase. The switch is weak (about 11 kohm, 50 ns
+* with the coupling capacitors) so that the first-stage swing at the start of reset does not pump
+* charge out of vbp, which moved the tail currents by 30 % with a 4 um switch.
+Xrefresh gate_load phi1 vbp vss sg13_lv_nmos w=1u l=1u ng=1
 
 * COMPENSATION
-Xnull first miller vss rppd w=2u l=3.1u
-Xcc1 miller out cap_cmim w=25.8u l=25.8u
-Xcc2 miller out cap_cmim w=25.8u l=25.8u
-Xcc3 miller out cap_cmim w=25.8u l=25.8u
+Xnull first miller vss rppd w=2u l=3.1u ; about 430 ohm
+Xcc1 miller out cap_cmim w=25.2u l=25.2u ; 3 x 0.95 pF
+Xcc2 miller out cap_cmim w=25.2u l=25.2u
+Xcc3 miller out cap_cmim w=25.2u l=25.2u
 
 * RESET SWITCH
-Xreset_out out phi1 middle vss sg13_lv_nmos w=45u l=0.13u ng=9
-Xreset_rst middle phi1 rst vss sg13_lv_nmos w=45u l=0.13u ng=9
+Xreset_out out phi1 middle vss sg13_lv_nmos w=55u l=0.13u ng=11 ; 72 ohm out to rst at ss_cold
+Xreset_rst middle phi1 rst vss sg13_lv_nmos w=55u l=0.13u ng=11
 Xreset_ref middle phi2 vref vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends opamp
