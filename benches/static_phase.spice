@@ -3,12 +3,12 @@ Vclock clk 0 {vdd}
 Vinp inp_source 0 0.3
 Vinn inn_source 0 0.3
 
-Xbias iref vbp vref vdd vss bias
+Xbias iref vbp vbp_load vref vdd vss bias
 Xclock clk phi1 phi2 phi2d vdd vss clockgen
 Xbranch inp inn xp xn gp gn outp outn vref phi1 phi2 phi2d vss branch
-Xopamp_p vref forward outp gp vref phi1 phi2 vbp vdd vss opamp
-Xopamp_n vref gn outn gn vref phi1 phi2 vbp vdd vss opamp
-Xwiring xp xn gp gn outp outn vref vbp phi1 phi2 phi2d vss wiring
+Xopamp_p vref forward outp gp vref phi1 phi2 vbp vbp_load vdd vss opamp
+Xopamp_n vref gn outn gn vref phi1 phi2 vbp vbp_load vdd vss opamp
+Xwiring xp xn gp gn outp outn vref vbp vbp_load phi1 phi2 phi2d vss wiring
 
 * The operating point at ss_cold needs the reset state as a start.
 .nodeset v(phi1)={vdd} v(phi2)=0 v(phi2d)=0 v(gp)=0.2 v(gn)=0.2 v(outp)=0.2 v(outn)=0.2

@@ -1,4 +1,4 @@
-.subckt bias iref vbp vref vdd vss
+.subckt bias iref vbp vbp_load vref vdd vss
 
 * NMOS LOW-VOLTAGE CASCODE MIRROR
 * Rb holds the cascode gates above the mirror gates. The bottom devices then sit near
@@ -8,6 +8,8 @@ XMcascode_in gate_mirror iref source_in vss sg13_lv_nmos w=64u l=0.5u ng=8    ; 
 XMmirror_in source_in gate_mirror vss vss sg13_lv_nmos w=16u l=8u ng=2
 XMcascode_ref vbp iref source_ref vss sg13_lv_nmos w=64u l=0.5u ng=8
 XMmirror_ref source_ref gate_mirror vss vss sg13_lv_nmos w=16u l=8u ng=2
+XMcascode_load vbp_load iref source_load vss sg13_lv_nmos w=64u l=0.5u ng=8
+XMmirror_load source_load gate_mirror vss vss sg13_lv_nmos w=16u l=8u ng=2
 XMcascode_gen gate_gen iref source_gen vss sg13_lv_nmos w=32u l=0.5u ng=4     ; half a copy, 5 uA
 XMmirror_gen source_gen gate_mirror vss vss sg13_lv_nmos w=8u l=8u ng=1
 
@@ -16,6 +18,14 @@ XMreference vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XCvbp1 vbp vdd cap_cmim w=30u l=30u
 XCvbp2 vbp vdd cap_cmim w=30u l=30u
 XCvbp3 vbp vdd cap_cmim w=30u l=30u
+
+* PULL-UP REFERENCE
+* a quarter of the unit's current density, for the op-amps' class-AB pull-ups, whose drain is
+* only 0.23 V below vdd at the top of the output swing
+XMreference_load vbp_load vbp_load vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XCvbp_load1 vbp_load vdd cap_cmim w=30u l=30u
+XCvbp_load2 vbp_load vdd cap_cmim w=30u l=30u
+XCvbp_load3 vbp_load vdd cap_cmim w=30u l=30u
 
 * VREF CURRENT
 XMgen_diode gate_gen gate_gen vdd vdd sg13_lv_pmos w=16u l=4u ng=2

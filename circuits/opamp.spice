@@ -1,4 +1,4 @@
-.subckt opamp inp inn out rst vref phi1 phi2 vbp vdd vss
+.subckt opamp inp inn out rst vref phi1 phi2 vbp vbp_load vdd vss
 
 * TAIL
 Xtail tail vbp vdd vdd sg13_lv_pmos w=72u l=1u ng=36 ; 36 units: 360 uA
@@ -9,15 +9,14 @@ Xinn diode inn tail tail sg13_lv_pmos w=300u l=0.35u ng=20 ; 105 um2: 0.3 mV pai
 Xinp first inp tail tail sg13_lv_pmos w=300u l=0.35u ng=20
 
 * MIRROR LOAD
-* The mirror runs at a third of the driver current density. This lets first swing lower before the
-* mirror leaves saturation, which the pull-up needs for slew at the hot corners. It costs about 5 mV
-* of systematic offset, the same in both op-amps.
-Xdiode diode diode vss vss sg13_lv_nmos w=150u l=0.5u ng=30
-Xmirror first diode vss vss sg13_lv_nmos w=150u l=0.5u ng=30
+* Kept narrow, because its noise adds to the pair's. It cannot go to strong inversion: its gate
+* would then rise into the pair's drain headroom.
+Xdiode diode diode vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+Xmirror first diode vss vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * OUTPUT STAGE
 Xdriver out first vss vss sg13_lv_nmos w=80u l=0.5u ng=16
-Xload out gate_load vdd vdd sg13_lv_pmos w=56u l=1u ng=28 ; 28 units: 280 uA
+Xload out gate_load vdd vdd sg13_lv_pmos w=112u l=0.5u ng=28 ; 28 times vbp_load: 280 uA, in saturation up to 0.77 V at 1.0 V
 
 * CLASS-AB COUPLING
 Xcouple1 first gate_load cap_cmim w=31.6u l=31.6u ; 3 x 1.5 pF
@@ -26,12 +25,12 @@ Xcouple3 first gate_load cap_cmim w=31.6u l=31.6u
 Xbias1 gate_load bias1 vss rppd w=0.5u l=480u ; 4 x 250 kohm, corner near 30 kHz
 Xbias2 bias1 bias2 vss rppd w=0.5u l=480u
 Xbias3 bias2 bias3 vss rppd w=0.5u l=480u
-Xbias4 bias3 vbp vss rppd w=0.5u l=480u
+Xbias4 bias3 vbp_load vss rppd w=0.5u l=480u
 * The resistors alone take microseconds to restore the pull-up bias after power-up or an overload,
 * so gate_load is also pulled to vbp in every reset phase. The switch is weak (about 11 kohm, 50 ns
 * with the coupling capacitors) so that the first-stage swing at the start of reset does not pump
 * charge out of vbp, which moved the tail currents by 30 % with a 4 um switch.
-Xrefresh gate_load phi1 vbp vss sg13_lv_nmos w=1u l=1u ng=1
+Xrefresh gate_load phi1 vbp_load vss sg13_lv_nmos w=1u l=1u ng=1
 
 * COMPENSATION
 Xnull first miller vss rppd w=2u l=3.1u ; about 430 ohm

@@ -1,0 +1,53 @@
+# Failure notes
+
+Each note is a design failure met while building the first cut, with its cause and the fix that was kept. Figures are from schematic simulations at the corner named.
+
+## Class-AB pull-up stuck on after start-up
+
+The whole S/H drew 4.4 mW at tt and gave -53 dBc THD, although each op-amp drew 0.64 mA alone. The pull-up gate (gate_load) is AC-coupled from the first stage by 4.5 pF and biased from vbp through 0.98 Mohm, a 4.5 us time constant. The operating point is found with g floating, so gate_load started near 0 V, and the pull-up stayed fully on for the whole 400 ns warm-up, fighting the driver (1.78 mA per op-amp).
+
+We added a switch that pulls gate_load to vbp in every reset phase, and the benches now start with clk high, so the operating point is found in reset. A 4 um switch pumped charge out of vbp at the start of each reset (the first stage swings there), which pulled vbp 40 mV low and raised both tails by about 30 %. The kept switch is 1u/1u (about 11 kohm), which settles gate_load within a reset phase and leaves vbp within 5 mV of its static value. Power at tt is now 1.75 mW and THD -88 dBc.
+
+## Slew of the class-AB stage at the starting budget
+
+With a 460 uA tail, a 170 uA second stage and Cc = 4.5 pF the crossover was 70 MHz (gm2 only 2.4 mS) and the gain 46 dB. With 170 uA in the second stage the rising slew was 60 V/us: the pull-up is biased at the vbp current density, so it needs about 0.36 V of gate swing for four times its idle current, and the first stage drove its output down to 0.07 V, where the mirror left saturation. Current was moved from the tail to the second stage (360 and 280 uA), the mirror runs at a third of the driver's current density, and Cc is 2.85 pF. The total stays at 0.64 mA. This is the cause of the noise miss (see the README).
+
+## Nulling resistor
+
+At 500 ohm the reset phase margin fell to 54.6 deg at ss_cold, and at 250 ohm to 58.6 deg at ff_hot. 430 ohm balances the two, and the worst margin stays above 62 deg with the resistor 15 % off.
+
+## Reset switch resistance
+
+Two 45 um devices gave 121 ohm from out to rst at ss_cold with the channel at 0.25 V. They are 55 um now (72 ohm).
+
+## Pull-up bias resistor
+
+With 200 kohm the held output drifted 0.05 % in the 100 ns after a step, as gate_load relaxed towards vbp. It is 0.98 Mohm now, and the reset-phase switch above sets the bias.
+
+## Bias mirror accuracy
+
+The first NMOS cascode mirror (8u/2u bottom devices, 0.5u cascodes) was off by -3.7 to +6.6 % over corners: the lv NMOS has about 20 mV/V of DIBL even at long length, and the bottom devices sat in different regions. 64u/2u bottom devices ran the input cascode out of headroom at the hot corners (+18 % at ff_hot). A sweep over the sizes led to 16u/8u bottom devices and 64u/0.5u cascodes, with a worst error of 1.2 %.
+
+## vref current and recovery
+
+Taking the vref current from one PMOS unit at vbp was up to 7 % off. It now has its own 5 uA mirror output and a 16u/4u PMOS mirror. A plain current into one 2 kohm rppd with 30 pF was still 0.69 mV low 45 ns after a 60 fC kick at tt. vref now comes from an NMOS follower of a replica node, which leaves 0.044 mV at 45 ns (0.13 mV at ss_hot).
+
+## Clock generator gap spread
+
+Inverter-only delays spread the non-overlap gaps 2.3 times between ff_cold and ss_cold, and ff_cold fell to 0.95 ns at the 10 % points. Most of the delay is now rppd and cmim RC stages. A balanced inverter detecting the RC ramp sits at its threshold at ss_cold and added 0.5 to 0.8 ns, so the detectors are skewed (strong NMOS, 0.6/0.5 um PMOS). phi2d fell 10 to 20 ps after phi2 with equal drivers, and now has a stronger pull-down, so it falls 20 to 60 ps first.
+
+## S1 margin
+
+At 20 um, S1 had 3 % margin on R/30 at ss_hot. It is 24 um now (R/38 at ss_hot).
+
+## Operating point at ss_cold
+
+The step, loop and noise benches failed at ss_cold with 'timestep too small' in the operating point. The benches now carry a .nodeset of the reset state (phases, g and out), and every transient starts with clk high.
+
+## Noise bench
+
+The first .noise runs aborted. A `save` line had left the noise vectors out, the input source had no AC value, and the integrated-noise plot name changes with the number of earlier analyses. The bench saves everything in its two short runs, gives the source an AC value and reads the plot that the noise analysis leaves current.
+
+## Feedthrough tone in the non-overlap gap
+
+With the tone gated on 1 ns after clk falls, x stepped by up to 0.2 V before S1 closed, and the result measured op-amp settling (-48 dB at ss with a slow stand-in op-amp). The tone now starts 6 ns after clk falls, after phi2d has closed S1 at every corner.
