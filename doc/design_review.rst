@@ -90,8 +90,45 @@ say so and stand in ``signoff/pending``.
        estimated wiring. Until then thd is met on the schematic only.
      - Not built yet: the layout entry in ``signoff/pending`` carries this rule.
 
+The design moved from the plan in six ways during the first cut: a weak reset-phase switch that
+refreshes the class-AB pull-up bias, a current split of 360 uA tail and 280 uA second stage with
+Cc = 2.85 pF, a separate rst port on the op-amp, a bias block without vbn and with a follower for
+vref, xp and xn ports on the branch, and benches that start in reset. These changes were reviewed
+the same way, by hand calculation and two short static simulations of the real bias block and one
+op-amp in each phase. That review found the first two rows below. The pull-up reference of the
+first row was added after the review and has not been reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_hot, input common mode 0.35 V. vref is 0.225 V and the top output reaches 0.77 V,
+       where the pull-up, biased at the tails' current density, has 0.23 V across it and leaves
+       saturation. The gain falls to 37 dB and the tone gives -57.6 dBc.
+     - serious
+     - The pull-ups have their own reference (vbp_load) at a quarter of the tails' density, and
+       are 112u/0.5u. The mirror load is narrower (40u/0.5u). The tone at 0.35 V gives
+       -75.4 dBc at ss_hot.
+     - Project row thd_high_common_mode (``tone35.thd_dbc``, every corner).
+   * - Noise at every corner. With Cc = 2.85 pF and a mirror whose gm exceeds the pair's
+       (weak inversion, needed for the pair's drain headroom), the op-amp noise factor is about
+       4 instead of 2 (3.5 after the mirror was narrowed), and the hold-phase noise alone is 250 uV at ff_hot.
+     - serious
+     - Not fixed. Three attempts are recorded in the failure notes. Reaching 200 uV needs about
+       twice the Cc and twice the pair gm, which costs about 0.9 mW against the 2 mW row.
+     - ``noise.noise_uvrms``, every corner; the row stands in ``signoff/pending``.
+
 Cases worked through that held: switch overdrive at ss_cold (reset switch about 0.13 V, S1 about
 0.4 V), tail headroom of the PMOS pair at ss_cold (0.16 to 0.25 V), inputs down to 0.05 V with 6 dB
 of overdrive (recovery in one cycle), start-up of the NOR clock generator and of the reset loop,
 the charge equation with its sign and offset gain, the op-amp share of the offset, and feedthrough
-cancellation under a mismatch of k between the halves.
+cancellation under a mismatch of k between the halves. For the changes: the refresh switch
+conducts at every corner (5.6 to 11.4 kohm), its charge at the sampling edge is about 1.5 fC and
+signal-independent, the charge it pumps into the shared bias depends only on outp + outn, its
+pole-zero pair in reset sits at 3 to 6 MHz, far below the crossover, the loop break at rst is
+correct in both phases, vref stays within 0.187 to 0.225 V, and the clock generator has a unique
+DC state with clk high.

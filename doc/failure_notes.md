@@ -10,7 +10,7 @@ We added a switch that pulls gate_load to vbp in every reset phase, and the benc
 
 ## Slew of the class-AB stage at the starting budget
 
-With a 460 uA tail, a 170 uA second stage and Cc = 4.5 pF the crossover was 70 MHz (gm2 only 2.4 mS) and the gain 46 dB. With 170 uA in the second stage the rising slew was 60 V/us: the pull-up is biased at the vbp current density, so it needs about 0.36 V of gate swing for four times its idle current, and the first stage drove its output down to 0.07 V, where the mirror left saturation. Current was moved from the tail to the second stage (360 and 280 uA), the mirror runs at a third of the driver's current density, and Cc is 2.85 pF. The total stays at 0.64 mA. This is the cause of the noise miss (see the README).
+With a 460 uA tail, a 170 uA second stage and Cc = 4.5 pF the crossover was 70 MHz (gm2 only 2.4 mS) and the gain 46 dB. With 170 uA in the second stage the rising slew was 60 V/us: the pull-up is biased at the vbp current density, so it needs about 0.36 V of gate swing for four times its idle current, and the first stage drove its output down to 0.07 V, where the mirror left saturation. Current was moved from the tail to the second stage (360 and 280 uA), the mirror was set to a third of the driver's current density (later narrowed, see below), and Cc is 2.85 pF. The total stays at 0.64 mA. This is the cause of the noise miss (see the README).
 
 ## Nulling resistor
 
@@ -51,3 +51,19 @@ The first .noise runs aborted. A `save` line had left the noise vectors out, the
 ## Feedthrough tone in the non-overlap gap
 
 With the tone gated on 1 ns after clk falls, x stepped by up to 0.2 V before S1 closed, and the result measured op-amp settling (-48 dB at ss with a slow stand-in op-amp). The tone now starts 6 ns after clk falls, after phi2d has closed S1 at every corner.
+
+## Pull-up out of saturation at the top of the swing
+
+At ss_hot with a 0.35 V input common mode, vref is 0.225 V and the top output reaches 0.77 V. The pull-up was biased at the tails' current density from vbp (vdsat 0.25 to 0.35 V), so with 0.23 V across it the gain fell to 37 dB and the tone gave -57.6 dBc. The pull-ups now take their gate bias from vbp_load, a reference diode (4u/0.5u at 10 uA) at a quarter of the density, and are 112u/0.5u. The mirror load went from 150u to 40u, which lowers its gm. The tone at 0.35 V gives -75.4 dBc at ss_hot, and at 0.30 V -80.8 dBc.
+
+## Noise over the limit
+
+The noise estimate is 246 uV at tt and 288 uV at ff_hot against 200 uV. The hold phase dominates (about 250 uV at ff_hot), and its spectrum is white up to the closed-loop bandwidth. The operating point shows why: the mirror's gm (3.7 mS before the change above, 2.4 mS after it) is close to the pair's (3.3 mS), so the op-amp noise factor is about 3.5 to 4, and Cc is 2.85 pF. The mirror cannot go to strong inversion, because its gate would rise into the drain headroom of the PMOS pair, whose source sits only 0.45 to 0.55 V above the 0.2 V input. Three attempts were run at every corner (noise bench, schematic):
+
+| Attempt | Change | Noise at ff_hot | Other rows |
+|---|---|---|---|
+| 1 | the first cut (Cc 2.85 pF, mirror 150u/0.5u) | 292 uV | met |
+| 2 | Cc raised to 3.7 pF | 273 uV | settling 0.110 % at ss_hot, missed |
+| 3 | mirror 40u/0.5u | 285 uV | met |
+
+With the kT/C terms at about 110 to 150 uV, the op-amp share at ff_hot has to fall by about 2.7 times in power. That takes about twice the Cc and twice the pair gm to keep the settling, which is about 0.36 mA more per op-amp, or near 2.7 mW against the 2 mW row. The row stays open until the first stage is reworked.

@@ -1,0 +1,122 @@
+# Ciesh
+
+Ciesh is the sample-and-hold in front of a 10-bit, 10 MS/s ADC on IHP SG13G2. It runs from a sagging 1.0 to 1.32 V supply over -40 to 125 C with no clock booster or charge pump, so no switch sits on a node that swings with the input. It uses the cross-coupled passive sampling branch of "A Novel Low-Voltage Cross-Coupled Passive Sampling Branch for Reset- and Switched-Opamp Circuits" (Sin, U and Martins, Section II), with two single-ended reset op-amps working pseudo-differentially, a cascode-mirror bias network and a non-overlapping clock generator. Every block is hand-written SPICE on sg13_lv devices, cap_cmim and rppd.
+
+```
+           R          xp                         Cf
+  inp ---/\/\/---+----||C1----+-- gp ---+-------||-------+
+                 |            |         |  reset (phi1)  |
+          S1 (phi2d)    C2 <--+         +--/ -- / -------+-- outp -> 1 pF
+                 |      (from xn)       |     | (phi2 to vref)
+                vss                    -|\ opamp         |
+                                  vref -|/---------------+
+  (mirror image for inn, xn, gn, outn; the n-side C2 joins xp to gn in phi2)
+
+  clk -> clockgen -> phi1, phi2, phi2d     iref (10 uA) -> bias -> vbp, vbp_load, vref
+```
+
+During phi1 (clk high) each op-amp is reset to unity gain, C1 samples the input through R, and C2 is reset between vss and vref. The sample is taken when the reset switch opens, with vref on both of its sides. During phi2 S1 divides the input down to a few percent on x, and the cross-coupled C2 cancels the charge that this attenuated input pushes through C1, so the differential output is the differential input sampled at the end of phi1.
+
+## Results
+
+Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as transistors, estimated wire loads), worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and over 20 or 30 fixed-seed mismatch samples at tt where the row says so. Nothing is drawn or extracted yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| THD, 0.8 Vpp differential, 10 MS/s (binds on the extracted core) | at most -60 dBc | -80.9 dBc | ss_hot | met on the schematic only |
+| THD with the input common mode at 0.35 V (project row) | at most -60 dBc | -75.5 dBc | ss_hot | met |
+| Settling at the end of hold, full-scale step | at most 0.1 % | 0.014 % | ss_hot | met |
+| Feedthrough of a transfer-phase tone, 20 samples | at most -50 dB | -74.4 dB | tt | met |
+| Differential offset, 30 samples | within 15 mV | -7.2 mV (sigma 3.0 mV) | tt | met |
+| Input-referred noise, estimate from .noise | at most 200 uVrms | 288 uVrms | ff_hot | **missed**, pending |
+| Phase margin in reset | at least 55 deg | 77.1 deg | ff_hot | met |
+| Phase margin in hold (outputs 0.28, 0.48, 0.68 V) | at least 55 deg | 85.4 deg | ff_hot | met |
+| Power at 1.2 V, 27 C | at most 2 mW | 1.79 mW | tt | met |
+| SINAD, whole S/H at tt | at least 54 dB | 93.3 dB | tt | met |
+| SINAD, whole S/H at every corner | at least 54 dB | 80.8 dB | ss_hot | met |
+| Model against transistors | within 3 dB | | | not built, pending |
+| THD at tt (stretch) | at most -70 dBc | -93.4 dBc | tt | met |
+| THD at 20 MS/s (stretch) | at most -60 dBc | -84.4 dBc | tt | met |
+
+More figures from the same run (schematic):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| THD (dBc) | -93.4 | -89.5 | -80.9 | -95.5 | -83.1 |
+| Gain (dB) | -0.14 | -0.17 | -0.19 | -0.11 | -0.13 |
+| Lowest virtual ground, g_min_v (V) | -0.046 | -0.029 | -0.021 | -0.061 | -0.053 |
+| Differential droop in a stretched hold (mV/us) | -0.13 | -0.09 | -0.16 | 0.12 | -0.24 |
+| Noise, reset / hold phase (uVrms) | 120 / 214 | 100 / 192 | 133 / 232 | 110 / 201 | 146 / 248 |
+
+The noise row is open. Its cause and three recorded attempts are in doc/failure_notes.md, and the row stands in signoff/pending with its figures. The thd row binds on the extracted core, so it is met on the schematic only until branch and opamp are drawn and the tone bench simulates their extraction.
+
+![Spectrum of the held samples at tt](doc/tone_spectrum.png)
+
+![Spectrum of the held samples at ss_hot](doc/tone_spectrum_ss_hot.png)
+
+## Blocks
+
+One block a file under circuits/. circuits/ciesh.spice holds the top level and the estimated wire loads, which are kept apart from the blocks so that a drawn block's extraction can replace its share.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| ciesh | vdd vss iref clk inp inn outp outn | branch, two opamp, bias, clockgen, estimated wiring |
+| branch | inp inn xp xn gp gn outp outn vref phi1 phi2 phi2d vss | R pair (rppd, 1.5 kohm), S1 pair (24 um), C1, C2 and Cf pairs of eight 0.375 pF cap_cmim units each, C2 switches |
+| opamp | inp inn out rst vref phi1 phi2 vbp vbp_load vdd vss | PMOS pair, NMOS mirror, class-AB NMOS driver with an AC-coupled PMOS pull-up, Miller Cc with nulling resistor, T-switch reset from out to rst |
+| bias | iref vbp vbp_load vref vdd vss | low-voltage NMOS cascode mirror from iref, PMOS reference units for vbp and vbp_load, vref from a replica and an NMOS follower into rppd, decoupled by 30 pF |
+| clockgen | clk phi1 phi2 phi2d vdd vss | cross-coupled NOR non-overlap with rppd-cmim delays, phi2d as a delayed copy of phi2, tapered drivers |
+
+Ports that differ from the plan:
+
+| Port | Change | Reason |
+|---|---|---|
+| opamp rst | added | The reset switch's virtual-ground end. The top level ties it to inn, and the loop bench breaks the loop between g and the input gate in both phases. |
+| opamp and bias vbn | removed | No op-amp device is biased from an NMOS gate voltage. |
+| opamp and bias vbp_load | added | The class-AB pull-ups take their bias from a reference at a quarter of the tails' current density, so they stay in saturation up to a 0.77 V output at 1.0 V. |
+| branch xp, xn | added | The attenuated input nodes, where the top level hangs the estimated wiring and MIM bottom-plate load, and where benches probe. |
+
+Budgets that moved from the plan:
+- The op-amp runs a 360 uA tail and a 280 uA second stage with Cc = 2.85 pF (plan: 460 uA, 170 uA, 4.5 pF), to reach the slew budget with the class-AB stage. This costs the noise row.
+- The op-amp's DC gain is 42 to 53 dB (plan: 70 dB). The lv NMOS has an Early voltage near 1 to 1.6 V, and the 1.0 V supply leaves no room for cascodes. THD still meets its row on the schematic with 16 dB of margin at the 0.30 V common mode.
+- The pull-up bias is refreshed to vbp_load by a weak switch in every reset phase, besides the large resistor of the plan, because the resistor alone took microseconds to recover after power-up.
+- The bias block draws 127 uA at tt (plan: 100 uA), because vref comes from a follower that recovers from the C2 reset kicks within a cycle.
+- The input time constant is 5.1 ns at tt but 6.3 to 6.5 ns at the slow corners before wiring (budget 6.5 ns). It only sets the linear tracking gain and phase.
+- g dips to -0.02 to -0.09 V when S1 closes (plan: about 0.05 V). The dip is about a third of the x step. THD at ff_hot, where the off switches at g leak most, is -83 dBc.
+
+## Benches
+
+Plain ngspice decks under benches/, except noise, which is a command. Sources have 100 ohm per side, the clock 100 ohm with 100 ps edges, each output 1 pF, and the 10 uA reference its own supply. Every transient starts with clk high, so the operating point is found in reset.
+
+| Bench | Prints | CPU at tt |
+|---|---|---|
+| tone | thd_dbc, sinad_db, gain_db (32 held samples of a 15/32 fs tone, 0.30 V common mode), g_min_v | 43 s |
+| tone35 | the same at 0.35 V common mode | 41 s |
+| tone20 | the same at 20 MS/s | 36 s |
+| step | settle_error_pct, droop_mv_us (alternating full-scale samples at 0.35 V common mode, two stretched holds) | 12 s |
+| feedthrough | feedthrough_db (6/13 fs tone only in phi2, 13 held samples) | 20 s per sample |
+| offset | offset_mv, signed (inputs at the common mode, 4 cycles) | 6 s per sample |
+| loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 3 s |
+| noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
+| power | power_mw (supply current over 10 cycles of the tone) | 16 s |
+
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, and the settling figures from measure/settling.py, both tested in tests/.
+
+The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands over Cf (C1, C2, Cf and 0.8 pF of op-amp input capacitance), which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on C1. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels; that part is under 5 % of the total here. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
+
+## Use
+
+Set-up:
+
+```
+apt-get install make rsync
+python3 -m pip install -r requirements.txt
+```
+
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores, and .ci/run prints its own wall time, package installs included, as its last line.
+
+signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet (the model, the layout, the planted faults and the datasheet).
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan and in the later changes, with their fixes and the runs that cover them.
+- doc/failure_notes.md: each design failure met so far, with its cause and fix.
