@@ -11,6 +11,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: test
+	@echo "open rows and parts (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -77,7 +77,7 @@ Ports that differ from the plan:
 
 Budgets that moved from the plan:
 - The op-amp runs a 360 uA tail and a 280 uA second stage with Cc = 2.85 pF (plan: 460 uA, 170 uA, 4.5 pF), to reach the slew budget with the class-AB stage. This costs the noise row.
-- The op-amp's DC gain is 42 to 53 dB (plan: 70 dB). The lv NMOS has an Early voltage near 1 to 1.6 V, and the 1.0 V supply leaves no room for cascodes. THD still meets its row on the schematic with 16 dB of margin at the 0.30 V common mode.
+- The op-amp's DC gain is 43 to 54 dB over outputs of 0.2 to 0.77 V at every corner (plan: 70 dB), from an open-loop run of the op-amp alone in hold with ideal 10 uA references, schematic, outside the project's benches. The lv NMOS has an Early voltage near 1 to 1.6 V, and the 1.0 V supply leaves no room for cascodes. THD still meets its rows on the schematic, with 21 dB of margin at the 0.30 V common mode and 15 dB at 0.35 V.
 - The pull-up bias is refreshed to vbp_load by a weak switch in every reset phase, besides the large resistor of the plan, because the resistor alone took microseconds to recover after power-up.
 - The bias block draws 127 uA at tt (plan: 100 uA), because vref comes from a follower that recovers from the C2 reset kicks within a cycle.
 - The input time constant is 5.1 ns at tt but 6.3 to 6.5 ns at the slow corners before wiring (budget 6.5 ns). It only sets the linear tracking gain and phase.

@@ -50,7 +50,7 @@ The first .noise runs aborted. A `save` line had left the noise vectors out, the
 
 ## Feedthrough tone in the non-overlap gap
 
-With the tone gated on 1 ns after clk falls, x stepped by up to 0.2 V before S1 closed, and the result measured op-amp settling (-48 dB at ss with a slow stand-in op-amp). The tone now starts 6 ns after clk falls, after phi2d has closed S1 at every corner.
+With the tone gated on 1 ns after clk falls, x stepped by up to 0.2 V before S1 closed, and the result measured op-amp settling (-48 dB at ss in the branch's own testbench, whose op-amps were ideal 40 MHz models). The tone now starts 6 ns after clk falls, after phi2d has closed S1 at every corner.
 
 ## Pull-up out of saturation at the top of the swing
 
