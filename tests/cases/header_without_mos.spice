@@ -1,0 +1,3 @@
+* corner tt
+.lib /nowhere/cornerRES.lib res_typ
+.temp 27

@@ -1,0 +1,1 @@
+* a kit stub for the noise command tests

@@ -1,0 +1,1 @@
+* a kit stub without compiled models

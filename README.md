@@ -99,7 +99,7 @@ Plain ngspice decks under benches/, except noise, which is a command. Sources ha
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 16 s |
 
-The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, and the settling figures from measure/settling.py, both tested in tests/.
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
 
 The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands over Cf (C1, C2, Cf and 0.8 pF of op-amp input capacitance), which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on C1. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels; that part is under 5 % of the total here. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
