@@ -66,6 +66,8 @@ One block a file under circuits/. circuits/ciesh.spice holds the top level and t
 | bias | iref vbp vbp_load vref vdd vss | low-voltage NMOS cascode mirror from iref, PMOS reference units for vbp and vbp_load, vref from a replica and an NMOS follower into rppd, decoupled by 30 pF |
 | clockgen | clk phi1 phi2 phi2d vdd vss | cross-coupled NOR non-overlap with rppd-cmim delays, phi2d as a delayed copy of phi2, tapered drivers |
 
+Device junction areas are left to the kit's MOS wrappers, which compute them when they are 0. The simulated netlist carries them (the op-amp driver, 80 um in 16 fingers, has ad = 15.2 um2).
+
 Ports that differ from the plan:
 
 | Port | Change | Reason |
@@ -112,7 +114,7 @@ apt-get install make rsync
 python3 -m pip install -r requirements.txt
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores, and .ci/run prints its own wall time, package installs included, as its last line.
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
 
 signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet (the model, the layout, the planted faults and the datasheet).
 
