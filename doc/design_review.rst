@@ -132,3 +132,39 @@ signal-independent, the charge it pumps into the shared bias depends only on out
 pole-zero pair in reset sits at 3 to 6 MHz, far below the crossover, the loop break at rst is
 correct in both phases, vref stays within 0.187 to 0.225 V, and the clock generator has a unique
 DC state with clk high.
+
+The first cut was reviewed once more, as netlists, benches and waveforms. Three of its findings
+concern the clock generator, the bias and the benches, and are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The planted fault that drops the clock generator's interlock cannot be seen by the tone
+       bench. S1 closes on phi2d, the delayed NAND copy of phi2, so it still closes after the
+       reset switch opens, and only the phi1 to phi2 gap collapses. SINAD stays near 93 dB.
+     - serious
+     - The clock generator has its own bench, which prints its three gaps at the switch gates
+       with the whole S/H as the load. A project row holds the smallest at 0.5 ns or more at
+       every corner. The phi2d delay is unchanged.
+     - Row clock_gap (``clockgen.gap_min_ns``) and the fault entry for
+       ``tests/faults/clock_interlock.patch``. With the fault the smallest gap is -0.33 to
+       -0.16 ns, without it 1.22 ns at ff_cold.
+   * - The crossings that the ranges allow (slow and cold, fast and hot at 1.0 V, passives
+       against transistors) were not run, and bias and clockgen had no bench of their own.
+     - serious
+     - Short bias and clockgen benches, and ``make crossings``, which runs each block's shortest
+       bench at six crossings and records the results, failures too.
+     - ``doc/crossings.md``. The loop and feedthrough benches of the whole S/H stand in for the
+       op-amp and branch benches until their configurations exist.
+   * - The feedthrough bench started its tone 6 ns after clk falls, so it left out the 1 to 5 ns
+       between the sampling instant and S1 closing, where x follows the input freely.
+     - serious
+     - The tone is let in as phi1 falls through 0.25 V, from the simulated phi1, so it starts
+       just after phi1 opens at every corner.
+     - Feedthrough row: -72.8 dB, worst of 20 samples at tt. Without samples -66.4 dB at
+       ss_cold and -64.0 dB at ss_hot.

@@ -26,7 +26,7 @@ Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as t
 | THD, 0.8 Vpp differential, 10 MS/s (binds on the extracted core) | at most -60 dBc | -80.9 dBc | ss_hot | met on the schematic only |
 | THD with the input common mode at 0.35 V (project row) | at most -60 dBc | -75.5 dBc | ss_hot | met |
 | Settling at the end of hold, full-scale step | at most 0.1 % | 0.014 % | ss_hot | met |
-| Feedthrough of a transfer-phase tone, 20 samples | at most -50 dB | -74.4 dB | tt | met |
+| Feedthrough of a transfer-phase tone, 20 samples | at most -50 dB | -72.8 dB | tt | met |
 | Differential offset, 30 samples | within 15 mV | -7.2 mV (sigma 3.0 mV) | tt | met |
 | Input-referred noise, estimate from .noise | at most 200 uVrms | 288 uVrms | ff_hot | **missed**, pending |
 | Phase margin in reset | at least 55 deg | 77.1 deg | ff_hot | met |
@@ -34,6 +34,7 @@ Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as t
 | Power at 1.2 V, 27 C | at most 2 mW | 1.79 mW | tt | met |
 | SINAD, whole S/H at tt | at least 54 dB | 93.3 dB | tt | met |
 | SINAD, whole S/H at every corner | at least 54 dB | 80.8 dB | ss_hot | met |
+| Smallest clock non-overlap gap at the switch gates (project row) | at least 0.5 ns | 1.22 ns | ff_cold | met |
 | Model against transistors | within 3 dB | | | not built, pending |
 | THD at tt (stretch) | at most -70 dBc | -93.4 dBc | tt | met |
 | THD at 20 MS/s (stretch) | at most -60 dBc | -84.4 dBc | tt | met |
@@ -95,13 +96,15 @@ Plain ngspice decks under benches/, except noise, which is a command. Sources ha
 | tone35 | the same at 0.35 V common mode | 41 s |
 | tone20 | the same at 20 MS/s | 36 s |
 | step | settle_error_pct, droop_mv_us (alternating full-scale samples at 0.35 V common mode, two stretched holds) | 12 s |
-| feedthrough | feedthrough_db (6/13 fs tone only in phi2, 13 held samples) | 20 s per sample |
+| feedthrough | feedthrough_db (6/13 fs tone from phi1 opening to the end of the transfer phase, 13 held samples) | 24 s per sample |
+| bias | vref_v and the errors in percent of each bias current against the 10 uA reference scaled by W/L (whole S/H held in reset) | 3 s |
+| clockgen | gap_phi1_phi2_ns, gap_phi1_phi2d_ns, gap_phi2d_phi1_ns and gap_min_ns at the switch gates, whole S/H as the load | 10 s |
 | offset | offset_mv, signed (inputs at the common mode, 4 cycles) | 6 s per sample |
 | loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 3 s |
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 16 s |
 
-The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the gaps from measure/gaps.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
 
 The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands over Cf (C1, C2, Cf and 0.8 pF of op-amp input capacitance), which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on C1. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels; that part is under 5 % of the total here. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
@@ -116,9 +119,12 @@ python3 -m pip install -r requirements.txt
 
 The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
 
+`make crossings` runs outside CI. It runs each block's shortest bench once at the crossings that the specification's ranges allow (slow and cold at 1.0 V, fast and hot at 1.0 V with low and with high passives, slow silicon with low passives, fast silicon with high passives, slow and hot at 1.32 V) through a configuration that it generates under build/crossings/, and writes doc/crossings.md, failures included. The pairs of configuration and bench are listed in the Makefile. A whole run took 2 minutes of wall time on 2 cores.
+
 signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet (the model, the layout, the planted faults and the datasheet).
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan and in the later changes, with their fixes and the runs that cover them.
 - doc/failure_notes.md: each design failure met so far, with its cause and fix.
+- doc/crossings.md: the figures of each block's shortest bench at the crossings, generated by `make crossings`.

@@ -67,3 +67,9 @@ The noise estimate is 246 uV at tt and 288 uV at ff_hot against 200 uV. The hold
 | 3 | mirror 40u/0.5u | 285 uV | met |
 
 With the kT/C terms at about 110 to 150 uV, the op-amp share at ff_hot has to fall by about 2.7 times in power. That takes about twice the Cc and twice the pair gm to keep the settling, which is about 0.36 mA more per op-amp, or near 2.7 mW against the 2 mW row. The row stays open until the first stage is reworked.
+
+## Clock generator, bias and crossing benches
+
+### Feedthrough tone start
+
+The fix of the note on the feedthrough tone in the non-overlap gap started the tone 6 ns after clk fell, which left out the window between the sampling instant and S1 closing, where x follows the input freely. That window belongs to feedthrough. The tone is now let in from the simulated phi1 as it falls through 0.25 V, about 0.5 ns after clk falls at tt, and still stops 200 ps before clk rises. The feedthrough bench (schematic) gives -72.8 dB as the worst of 20 samples at tt, against -74.4 dB before, and without samples -66.4 dB at ss_cold, -64.0 dB at ss_hot, -75.6 dB at ff_cold and -70.1 dB at ff_hot. The row holds with 23 dB of margin at tt.
