@@ -119,7 +119,7 @@ python3 -m pip install -r requirements.txt
 
 The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
 
-`make crossings` runs outside CI. It runs each block's shortest bench once at the crossings that the specification's ranges allow (slow and cold at 1.0 V, fast and hot at 1.0 V with low and with high passives, slow silicon with low passives, fast silicon with high passives, slow and hot at 1.32 V) through a configuration that it generates under build/crossings/, and writes doc/crossings.md, failures included. The pairs of configuration and bench are listed in the Makefile. A whole run took 2 minutes of wall time on 2 cores.
+`make crossings` runs outside CI. It runs each block's shortest bench once at the crossings that the specification's ranges allow (slow and cold at 1.0 V, fast and hot at 1.0 V with low and with high passives, slow silicon with low passives, fast silicon with high passives, slow and hot at 1.32 V) through a configuration that it generates under build/crossings/, and writes doc/crossings.md, failures included. It exits non-zero when any run failed. The pairs of configuration and bench are listed in the Makefile. A whole run took 2 minutes of wall time on 2 cores.
 
 signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet (the model, the layout, the planted faults and the datasheet).
 
