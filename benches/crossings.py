@@ -133,11 +133,13 @@ def markdown(pairs):
         "once at every crossing below, without mismatch samples, so rows that draw samples are not judged",
         "here and only their bench's figures are listed. Failures are listed as they came.",
         "",
-        "| Crossing | Process | vdd (V) | Temperature (C) | Passives |",
-        "|---|---|---|---|---|",
+        "Passives bcs are the kit's low-valued resistors and capacitors, and wcs the high-valued ones.",
+        "",
+        "| Crossing | Case | Process | vdd (V) | Temperature (C) | Passives |",
+        "|---|---|---|---|---|---|",
     ]
-    for name, process, vdd, temp, passives, _ in CROSSINGS:
-        lines.append(f"| {name} | {process} | {vdd} | {temp} | {passives} |")
+    for name, process, vdd, temp, passives, case in CROSSINGS:
+        lines.append(f"| {name} | {case} | {process} | {vdd} | {temp} | {passives} |")
     for (config, bench), (results, judged) in pairs.items():
         lines += ["", f"## {bench} ({config})", ""]
         simulated = {result.get("netlists", "") for result in results.values()} - {""}
