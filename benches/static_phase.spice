@@ -8,7 +8,7 @@ Xclock clk phi1 phi2 phi2d vdd vss clockgen
 Xbranch inp inn xp xn gp gn outp outn vref phi1 phi2 phi2d vss branch
 Xopamp_p vref forward outp gp vref phi1 phi2 vbp vbp_load vdd vss opamp
 Xopamp_n vref gn outn gn vref phi1 phi2 vbp vbp_load vdd vss opamp
-Xwiring xp xn gp gn outp outn vref vbp vbp_load phi1 phi2 phi2d vss wiring
+Xroutes gp gn outp outn vref vbp vbp_load phi1 phi2 phi2d vss routes
 
 * The operating point at ss_cold needs the reset state as a start.
 .nodeset v(phi1)={vdd} v(phi2)=0 v(phi2d)=0 v(gp)=0.2 v(gn)=0.2 v(outp)=0.2 v(outn)=0.2
