@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -38,11 +39,97 @@ def test_command_fails_without_sign_off_environment(monkeypatch, capsys):
 
 
 def test_reset_charge_has_opposite_signs_per_side():
-    charge = noise.CHARGE.format(gate=0.25).splitlines()
-    plus = [line for line in charge if line.startswith("Echarge_p")]
-    minus = [line for line in charge if line.startswith("Echarge_n")]
-    assert [line.split()[3:5] for line in plus] == [["gp", "xp"], ["xbranch.top_p", "xbranch.bottom_p"],
-                                                    ["gp", "outp"], ["gp", "0"]]
-    assert [line.split()[3:5] for line in minus] == [["xn", "gn"], ["xbranch.bottom_n", "xbranch.top_n"],
-                                                     ["outn", "gn"], ["gn", "0"]]
-    assert plus[-1].split()[-1] == "0.25" and minus[-1].split()[-1] == "-0.25"
+    lines = noise.CHARGE.splitlines()
+    plus = [line.split()[3:6] for line in lines if line.startswith("Echarge_p")]
+    minus = [line.split()[3:6] for line in lines if line.startswith("Echarge_n")]
+    assert plus == [["xbranch.island_charge_p", "0", "1"], ["xopamp_p.island_charge", "0", "1"]]
+    assert minus == [["0", "xbranch.island_charge_n", "1"], ["0", "xopamp_n.island_charge", "1"]]
+
+
+# ISLAND CUTS
+
+CELL = """.subckt cell g ref phi vss
+Xswitch g phi ref vss sg13_lv_nmos w=1u
++ l=0.13u ng=1
+Xinner g phi g2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xother out phi ref vss sg13_lv_nmos w=1u l=0.13u ng=1
+Cisland g 0 1p
+{gate}
+.ends cell
+"""
+
+
+def test_cut_only_the_channels_that_leave_the_island():
+    text = noise.cut_islands(CELL.format(gate=""), "cell", [("island_charge", ("g", "g2"))])
+    lines = text.splitlines()
+    assert "Vcut_island_charge_cut1 g island_charge_cut1 0" in lines
+    assert "Fcut_island_charge_cut1 0 island_charge Vcut_island_charge_cut1 1" in lines
+    assert "Xswitch island_charge_cut1 phi ref vss sg13_lv_nmos w=1u l=0.13u ng=1" in lines
+    assert "Xinner g phi g2 vss sg13_lv_nmos w=1u l=0.13u ng=1" in lines
+    assert "Xother out phi ref vss sg13_lv_nmos w=1u l=0.13u ng=1" in lines
+    assert sum(line.startswith("Vcut_") for line in lines) == 1
+    assert "Cint_island_charge island_charge 0 1p" in lines
+    assert lines.index("Cint_island_charge island_charge 0 1p") < lines.index(".ends cell")
+
+
+def test_cut_at_the_source_end_too():
+    text = noise.cut_islands(CELL.format(gate=""), "cell", [("island_charge", ("ref",))])
+    assert "Xswitch g phi island_charge_cut1 vss" in text
+    assert "Xother out phi island_charge_cut2 vss" in text
+
+
+def test_cut_fails_without_the_cell():
+    with pytest.raises(RuntimeError):
+        noise.cut_islands(CELL.format(gate=""), "opamp", [("island_charge", ("g",))])
+
+
+def test_cut_fails_when_no_switch_resets_the_island():
+    with pytest.raises(RuntimeError):
+        noise.cut_islands(CELL.format(gate=""), "cell", [("island_charge", ("nowhere",))])
+
+
+def frozen_charge(tmp_path, gate):
+    """Charge gain (island capacitance in pF) and integrated charge noise (volts on 1 pF) of the test cell."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib {kit}/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    (tmp_path / ".spiceinit").write_text(noise.spiceinit(path))
+    cell = noise.cut_islands(CELL.format(gate=gate), "cell", [("island_charge", ("g",))])
+    deck = f"""* island charge test
+.include {path}
+{cell}
+X1 g ref phi 0 cell
+Vref ref 0 0.3
+Vphi phi 0 1.2
+.control
+op
+alter vref ac = 1
+ac lin 1 10k 10k
+let gain = mag(v(x1.island_charge))
+echo "charge_gain $&gain"
+noise v(x1.island_charge) vref dec 20 10k 100G
+let total = onoise_total
+echo "noise_total $&total"
+.endc
+.end
+"""
+    values = noise.run_deck(deck, "island", tmp_path, ["charge_gain", "noise_total"])
+    return values["charge_gain"], values["noise_total"]
+
+
+KT = 1.380649e-23 * 300.15
+
+
+def test_island_charge_is_kt_over_c(tmp_path):
+    gain, total = frozen_charge(tmp_path, "")
+    assert gain == pytest.approx(1.0, rel=0.02)
+    assert total == pytest.approx((KT * 1e-12) ** 0.5 / 1e-12, rel=0.03)
+
+
+def test_larger_gate_capacitance_raises_the_reset_term(tmp_path):
+    small_gain, small = frozen_charge(tmp_path, "Xgate phi g phi phi sg13_lv_nmos w=5u l=2u ng=1")
+    large_gain, large = frozen_charge(tmp_path, "Xgate phi g phi phi sg13_lv_nmos w=60u l=2u ng=1")
+    assert large_gain > small_gain + 0.4
+    assert large > 1.15 * small
+    for gain, total in ((small_gain, small), (large_gain, large)):
+        assert total == pytest.approx((KT * gain * 1e-12) ** 0.5 / 1e-12, rel=0.03)
