@@ -70,11 +70,13 @@ XCfollow5 follow vss cap_cmim w=30u l=30u
 XCfollow6 follow vss cap_cmim w=30u l=30u
 
 * VREF FOLLOWER
-* The follower lowers the vref source impedance to about 350 ohm, because a bare 2 kohm
-* with tens of pF cannot recover from a kick within one cycle. Its drain sits on vdd, so DIBL
-* moves vref by about 20 mV/V with the supply.
-XMfollower vdd follow vref vss sg13_lv_nmos w=240u l=2u ng=24    ; 20 replicas, about 100 uA
-XR2 vref vss vss rppd w=1u l=7.25u                              ; one unit, 1.93 kohm
+* The follower lowers the vref source impedance to about 1.3 kohm, so that vref recovers from
+* the reset kicks within a few cycles. The kicks are common to both halves. Its drain sits on vdd,
+* so DIBL moves vref by about 20 mV/V with the supply.
+XMfollower vdd follow vref vss sg13_lv_nmos w=84u l=2u ng=7    ; 7 replicas, about 33 uA
+XR2_1 vref r2_1 vss rppd w=1u l=7.25u                          ; three units, 5.8 kohm
+XR2_2 r2_1 r2_2 vss rppd w=1u l=7.25u
+XR2_3 r2_2 vss vss rppd w=1u l=7.25u
 XCvref1 vref vss cap_cmim w=50u l=50u
 XCvref2 vref vss cap_cmim w=50u l=50u
 XCvref3 vref vss cap_cmim w=50u l=50u
