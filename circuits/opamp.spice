@@ -9,12 +9,13 @@ Xinn diode inn tail tail sg13_lv_pmos w=480u l=0.2u ng=40 ; short and wide for g
 Xinp first inp tail tail sg13_lv_pmos w=480u l=0.2u ng=40
 
 * MIRROR LOAD
-* The source resistors cut the mirror's share of the input noise by about half. They are kept
-* small, because the diode node must stay below the tail while g dips at the start of hold.
+* The source resistors lower the mirror's share of the input noise. They are kept small, because
+* the diode node must stay below the tail while g dips at the start of hold. At 200 ohm the input
+* device on g left saturation at ff_hot and the hold settled to only 0.28 %.
 Xdiode diode diode source_diode vss sg13_lv_nmos w=80u l=0.5u ng=16
 Xmirror first diode source_mirror vss sg13_lv_nmos w=80u l=0.5u ng=16
-Xdegen_diode source_diode vss vss rppd w=4u l=3u ; about 200 ohm
-Xdegen_mirror source_mirror vss vss rppd w=4u l=3u
+Xdegen_diode source_diode vss vss rppd w=4u l=1.5u ; about 110 ohm
+Xdegen_mirror source_mirror vss vss rppd w=4u l=1.5u
 
 * OUTPUT STAGE
 Xdriver out first vss vss sg13_lv_nmos w=80u l=0.5u ng=16
@@ -35,17 +36,17 @@ Xbias4 bias3 vbp_load vss rppd w=0.5u l=480u
 Xrefresh gate_load phi1 vbp_load vss sg13_lv_nmos w=1u l=1u ng=1
 
 * COMPENSATION
-Xnull first miller vss rppd w=2u l=3.3u ; about 450 ohm
-Xcc1 miller out cap_cmim w=31.6u l=31.6u ; 4 x 1.5 pF
-Xcc2 miller out cap_cmim w=31.6u l=31.6u
-Xcc3 miller out cap_cmim w=31.6u l=31.6u
-Xcc4 miller out cap_cmim w=31.6u l=31.6u
+Xnull first miller vss rppd w=2u l=3.6u ; about 500 ohm
+Xcc1 miller out cap_cmim w=32.6u l=32.6u ; 4 x 1.6 pF
+Xcc2 miller out cap_cmim w=32.6u l=32.6u
+Xcc3 miller out cap_cmim w=32.6u l=32.6u
+Xcc4 miller out cap_cmim w=32.6u l=32.6u
 
 * OUTPUT CAPACITANCE
-* 3 pF on the output limits the band of the second stage's and the nulling resistor's noise,
+* 3.5 pF on the output limits the band of the second stage's and the nulling resistor's noise,
 * which Cc does not set.
-Xcout1 out vss cap_cmim w=31.6u l=31.6u
-Xcout2 out vss cap_cmim w=31.6u l=31.6u
+Xcout1 out vss cap_cmim w=34.1u l=34.1u
+Xcout2 out vss cap_cmim w=34.1u l=34.1u
 
 * RESET SWITCH
 Xreset_out out phi1 middle vss sg13_lv_nmos w=55u l=0.13u ng=11 ; 72 ohm out to rst at ss_cold
