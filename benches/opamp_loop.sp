@@ -18,14 +18,20 @@ Rref vref_source vref 1.3k
 Cvref vref 0 30p
 
 * PHASES
-* Reset until 40 ns, hold until 90 ns, then reset again. The DC values set the phase of the
-* operating points and the AC runs.
-Vphi1 phi1_source 0 dc {vdd} pwl(0 {vdd} 40n {vdd} 40.1n 0 90.4n 0 90.5n {vdd})
-Vphi2 phi2_source 0 dc 0 pwl(0 0 40.4n 0 40.5n {vdd} 89.9n {vdd} 90n 0)
-Vphi2d phi2d_source 0 dc 0 pwl(0 0 41.4n 0 41.5n {vdd} 89.4n {vdd} 89.5n 0)
+* Each phase is a DC level, which the operating points and the AC runs take, plus an edge
+* source that is zero at the start. In the transient this gives reset until 40 ns, hold until
+* 90 ns, then reset again.
+Vphi1 phi1_level 0 dc {vdd}
+Vphi2 phi2_level 0 dc 0
+Vphi2d phi2d_level 0 dc 0
+Vphi1_edges phi1_source phi1_level pwl(0 0 40n 0 40.1n {-vdd} 90.4n {-vdd} 90.5n 0)
+Vphi2_edges phi2_source phi2_level pwl(0 0 40.4n 0 40.5n {vdd} 89.9n {vdd} 90n 0)
+Vphi2d_edges phi2d_source phi2d_level pwl(0 0 41.4n 0 41.5n {vdd} 89.4n {vdd} 89.5n 0)
 Rphi1 phi1_source phi1 100
 Rphi2 phi2_source phi2 100
 Rphi2d phi2d_source phi2d 100
+
+.nodeset v(g)=0.21
 
 * OP-AMP
 Xdut inp forward out g vref phi1 phi2 vbp vbp_load vdd vss opamp
@@ -94,9 +100,74 @@ Cfirst first_probe 0 1f
 Vkt kt_source 0 dc 0 ac 0
 Rkt kt_source kt 1k
 
-.nodeset v(g)=0.2 v(out)=0.2
 
 .control
+* Keep the supply in a variable, because after an analysis a vector named vdd is the node voltage.
+set supply = "$&vdd"
+
+* SLEW
+* The hold phase lifts out from vref to about vref + 0.5 V when S1 pulls x down, and the next
+* reset brings it back. Each edge's steepest slope over 1 ns is taken on a 20 ps grid.
+save out
+tran 20p 140n 0 20p
+linearize out
+let last = length(time) - 1
+let slope = (v(out)[50, last] - v(out)[0, last - 50]) / 1n / 1e6
+let rise_slope = vecmax(slope[2050, 4400])
+let fall_slope = -vecmin(slope[4520, 6900])
+echo "slew_rise_v_us = $&rise_slope"
+echo "slew_fall_v_us = $&fall_slope"
+save all
+
+* HOLD GAIN AND UNITY-GAIN FREQUENCY
+* open-loop gain out over the inverting input, with the hold-phase load
+alter vphi1 dc = 0
+alter vphi2 dc = $supply
+alter vphi2d dc = $supply
+foreach level 0.28 0.48 0.68
+  op
+  let offset = $level - v(g)
+  alter vset dc = $&offset
+  op
+  alter vinject ac = 1
+  ac dec 20 1k 10G
+  let open_gain = mag(v(out) / v(forward))
+  let gain_db = db(open_gain[0])
+  if $level = 0.28
+    echo "dc_gain_028_db = $&gain_db"
+  end
+  if $level = 0.68
+    echo "dc_gain_068_db = $&gain_db"
+  end
+  if $level = 0.48
+    echo "dc_gain_048_db = $&gain_db"
+    let points = length(open_gain)
+    let crossing = -1
+    let k = 1
+    while k < points
+      if crossing < 0
+        if open_gain[k] < 1
+          let crossing = k
+        end
+      end
+      let k = k + 1
+    end
+    if crossing > 0
+      let share = ln(open_gain[crossing - 1]) / ln(open_gain[crossing - 1] / open_gain[crossing])
+      let crossover = frequency[crossing - 1] * (frequency[crossing] / frequency[crossing - 1]) ^ share / 1e6
+      echo "unity_gain_mhz = $&crossover"
+    else
+      echo "opamp_loop: no unity-gain crossing of the open-loop gain"
+    end
+  end
+  alter vinject ac = 0
+end
+
+alter vphi1 dc = $supply
+alter vphi2 dc = 0
+alter vphi2d dc = 0
+alter vset dc = 0
+
 * RESET LOOP GAIN
 * Middlebrook double injection, as in the S/H loop bench
 op
@@ -180,65 +251,5 @@ echo "noise_density_nv = $&density_nv"
 echo "gm1_ms = $&gm_ms"
 echo "noise_factor = $&factor"
 
-* HOLD GAIN AND UNITY-GAIN FREQUENCY
-* open-loop gain out over the inverting input, with the hold-phase load
-alter vphi1 dc = 0
-alter vphi2 dc = $&vdd
-alter vphi2d dc = $&vdd
-foreach level 0.28 0.48 0.68
-  op
-  let offset = $level - v(g)
-  alter vset dc = $&offset
-  op
-  alter vinject ac = 1
-  ac dec 20 1k 10G
-  let open_gain = mag(v(out) / v(forward))
-  let gain_db = db(open_gain[0])
-  if $level = 0.28
-    echo "dc_gain_028_db = $&gain_db"
-  end
-  if $level = 0.68
-    echo "dc_gain_068_db = $&gain_db"
-  end
-  if $level = 0.48
-    echo "dc_gain_048_db = $&gain_db"
-    let points = length(open_gain)
-    let crossing = -1
-    let k = 1
-    while k < points
-      if crossing < 0
-        if open_gain[k] < 1
-          let crossing = k
-        end
-      end
-      let k = k + 1
-    end
-    if crossing > 0
-      let share = ln(open_gain[crossing - 1]) / ln(open_gain[crossing - 1] / open_gain[crossing])
-      let crossover = frequency[crossing - 1] * (frequency[crossing] / frequency[crossing - 1]) ^ share / 1e6
-      echo "unity_gain_mhz = $&crossover"
-    else
-      echo "opamp_loop: no unity-gain crossing of the open-loop gain"
-    end
-  end
-  alter vinject ac = 0
-end
-
-* SLEW
-* The hold phase lifts out from vref to about vref + 0.5 V when S1 pulls x down, and the next
-* reset brings it back. Each edge's steepest slope over 1 ns is taken on a 20 ps grid.
-alter vphi1 dc = $&vdd
-alter vphi2 dc = 0
-alter vphi2d dc = 0
-alter vset dc = 0
-save out
-tran 20p 140n 0 20p
-linearize out
-let last = length(time) - 1
-let slope = (v(out)[50, last] - v(out)[0, last - 50]) / 1n / 1e6
-let rise_slope = vecmax(slope[2050, 4400])
-let fall_slope = -vecmin(slope[4520, 6900])
-echo "slew_rise_v_us = $&rise_slope"
-echo "slew_fall_v_us = $&fall_slope"
 .endc
 .end
