@@ -18,13 +18,13 @@ Xdegen_diode source_diode vss vss rppd w=4u l=1.5u ; about 110 ohm
 Xdegen_mirror source_mirror vss vss rppd w=4u l=1.5u
 
 * OUTPUT STAGE
-Xdriver out first vss vss sg13_lv_nmos w=80u l=0.5u ng=16
+Xdriver out first vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ; narrow, so first idles high and has room to swing down
 Xload out gate_load vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 ; 12 times vbp_load: 120 uA idle
 
 * CLASS-AB COUPLING
-Xcouple1 first gate_load cap_cmim w=31.6u l=31.6u ; 3 x 1.5 pF
-Xcouple2 first gate_load cap_cmim w=31.6u l=31.6u
-Xcouple3 first gate_load cap_cmim w=31.6u l=31.6u
+Xcouple1 first gate_load cap_cmim w=34.2u l=34.2u ; 3 x 1.75 pF
+Xcouple2 first gate_load cap_cmim w=34.2u l=34.2u
+Xcouple3 first gate_load cap_cmim w=34.2u l=34.2u
 Xbias1 gate_load bias1 vss rppd w=0.5u l=480u ; 4 x 250 kohm, corner near 30 kHz
 Xbias2 bias1 bias2 vss rppd w=0.5u l=480u
 Xbias3 bias2 bias3 vss rppd w=0.5u l=480u
@@ -37,10 +37,10 @@ Xrefresh gate_load phi1 vbp_load vss sg13_lv_nmos w=1u l=1u ng=1
 
 * COMPENSATION
 Xnull first miller vss rppd w=2u l=3.6u ; about 500 ohm
-Xcc1 miller out cap_cmim w=32.6u l=32.6u ; 4 x 1.6 pF
-Xcc2 miller out cap_cmim w=32.6u l=32.6u
-Xcc3 miller out cap_cmim w=32.6u l=32.6u
-Xcc4 miller out cap_cmim w=32.6u l=32.6u
+Xcc1 miller out cap_cmim w=36.5u l=36.5u ; 4 x 2 pF
+Xcc2 miller out cap_cmim w=36.5u l=36.5u
+Xcc3 miller out cap_cmim w=36.5u l=36.5u
+Xcc4 miller out cap_cmim w=36.5u l=36.5u
 
 * OUTPUT CAPACITANCE
 * 3.5 pF on the output limits the band of the second stage's and the nulling resistor's noise,
