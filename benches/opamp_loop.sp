@@ -46,6 +46,9 @@ Iinject 0 g dc 0 ac 0
 * g has no DC path in hold. This sets out = g + Vset at DC and is open above a few hundred Hz.
 Lpath out set 1e6
 Vset set g dc 0
+* 1 Gohm across the inductor, because without it the transient stalled in its first steps at
+* some corners and with an unstable reset loop
+Rdamp out set 1e9
 
 * BRANCH HALF AT THE VIRTUAL GROUND
 * C1 reaches ground through R and the 100 ohm source, Cf sits across the reset switch and C2

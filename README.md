@@ -48,7 +48,7 @@ More figures from the same run (schematic):
 | Differential droop in a stretched hold (mV/us) | -0.13 | -0.09 | -0.16 | 0.12 | -0.24 |
 | Noise, reset / hold phase (uVrms) | 120 / 214 | 100 / 192 | 133 / 232 | 110 / 201 | 146 / 248 |
 
-The noise row is open. Its cause and three recorded attempts are in doc/failure_notes.md, and the row stands in signoff/pending with its figures. The thd row binds on the extracted core, so it is met on the schematic only until branch and opamp are drawn and the tone bench simulates their extraction.
+The noise row was open on the first cut. The reworked op-amp meets it on the schematic, and the split of the noise, the attempts and their figures are in doc/failure_notes.md. The thd row binds on the extracted core, so it is met on the schematic only until branch and opamp are drawn and the tone bench simulates their extraction.
 
 ![Spectrum of the held samples at tt](doc/tone_spectrum.png)
 
@@ -62,8 +62,8 @@ One block a file under circuits/. circuits/ciesh.spice holds the top level and t
 |---|---|---|
 | ciesh | vdd vss iref clk inp inn outp outn | branch, two opamp, bias, clockgen, estimated wiring |
 | branch | inp inn xp xn gp gn outp outn vref phi1 phi2 phi2d vss | R pair (rppd, 1.5 kohm), S1 pair (24 um), C1, C2 and Cf pairs of eight 0.375 pF cap_cmim units each, C2 switches |
-| opamp | inp inn out rst vref phi1 phi2 vbp vbp_load vdd vss | PMOS pair, NMOS mirror, class-AB NMOS driver with an AC-coupled PMOS pull-up, Miller Cc with nulling resistor, T-switch reset from out to rst |
-| bias | iref vbp vbp_load vref vdd vss | low-voltage NMOS cascode mirror from iref, PMOS reference units for vbp and vbp_load, vref from a replica and an NMOS follower into rppd, decoupled by 30 pF |
+| opamp | inp inn out rst vref phi1 phi2 vbp vbp_load vdd vss | PMOS pair (480u/0.2u) on a 600 uA tail, NMOS mirror with 110 ohm source resistors, class-AB NMOS driver with an AC-coupled PMOS pull-up idling at 120 uA, Miller Cc of 6.4 pF with a 500 ohm nulling resistor, 3.5 pF on the output, T-switch reset from out to rst |
+| bias | iref vbp vbp_load vref vdd vss | low-voltage NMOS cascode mirror from iref, PMOS reference units for vbp and vbp_load, vref from a replica and a 33 uA NMOS follower into rppd, decoupled by 30 pF |
 | clockgen | clk phi1 phi2 phi2d vdd vss | cross-coupled NOR non-overlap with rppd-cmim delays, phi2d as a delayed copy of phi2, tapered drivers |
 
 Device junction areas are left to the kit's MOS wrappers, which compute them when they are 0. The simulated netlist carries them (the op-amp driver, 80 um in 16 fingers, has ad = 15.2 um2).
@@ -78,12 +78,13 @@ Ports that differ from the plan:
 | branch xp, xn | added | The attenuated input nodes, where the top level hangs the estimated wiring and MIM bottom-plate load, and where benches probe. |
 
 Budgets that moved from the plan:
-- The op-amp runs a 360 uA tail and a 280 uA second stage with Cc = 2.85 pF (plan: 460 uA, 170 uA, 4.5 pF), to reach the slew budget with the class-AB stage. This costs the noise row.
-- The op-amp's DC gain is 43 to 54 dB over outputs of 0.2 to 0.77 V at every corner (plan: 70 dB), from an open-loop run of the op-amp alone in hold with ideal 10 uA references, schematic, outside the project's benches. The lv NMOS has an Early voltage near 1 to 1.6 V, and the 1.0 V supply leaves no room for cascodes. THD still meets its rows on the schematic, with 21 dB of margin at the 0.30 V common mode and 15 dB at 0.35 V.
+- The op-amp runs a 600 uA tail and a second stage idling at 120 uA, with Cc = 8 pF and 3.5 pF on its output (plan: 460 uA, 170 uA, 4.5 pF). The output capacitor limits the band of the second stage's and the nulling resistor's noise, which Cc does not set. The pair is 480u/0.2u, for gm/Id near 17 at 125 C with 0.6 pF at its gate, and the mirror has about 110 ohm in its sources, which lowers its share of the noise. Larger source resistors put the input device on g into triode during the g dip at ff_hot and missed the settling (see doc/failure_notes.md).
+- The op-amp's DC gain is 46 to 55 dB over outputs of 0.28 to 0.68 V at every corner (plan: 70 dB), from opamp_loop on the schematic. The lv NMOS has an Early voltage near 1 to 1.6 V, and the 1.0 V supply leaves no room for cascodes. THD still meets its rows on the schematic, with 18.9 dB of margin at the 0.30 V common mode and 14.5 dB at 0.35 V (ss_hot).
+- The op-amp's noise factor vn^2 gm1 / 4kT, with gm1 the gm of one input device, is 5.4 to 7.6 at 10 MHz (opamp_loop; plan: about 2). The kit's lv PMOS makes 2.7 times 4kT gm of drain noise at 10 MHz, so the pair alone sets 5.4.
 - The pull-up bias is refreshed to vbp_load by a weak switch in every reset phase, besides the large resistor of the plan, because the resistor alone took microseconds to recover after power-up.
-- The bias block draws 127 uA at tt (plan: 100 uA), because vref comes from a follower that recovers from the C2 reset kicks within a cycle.
+- The bias block draws about 60 uA at tt (plan: 100 uA). The vref follower runs at 33 uA, because the C2 reset kicks that it must absorb are common to both halves.
 - The input time constant is 5.1 ns at tt but 6.3 to 6.5 ns at the slow corners before wiring (budget 6.5 ns). It only sets the linear tracking gain and phase.
-- g dips to -0.02 to -0.09 V when S1 closes (plan: about 0.05 V). The dip is about a third of the x step. THD at ff_hot, where the off switches at g leak most, is -83 dBc.
+- g dips to -0.02 to -0.09 V when S1 closes (plan: about 0.05 V). The dip is about a third of the x step. THD at ff_hot, where the off switches at g leak most, is -82 dBc.
 
 ## Benches
 
@@ -99,11 +100,12 @@ Plain ngspice decks under benches/, except noise, which is a command. Sources ha
 | offset | offset_mv, signed (inputs at the common mode, 4 cycles) | 6 s per sample |
 | loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 3 s |
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
+| opamp_loop (signoff/opamp.toml) | pm_reset_deg and reset_crossover_mhz of one op-amp in its reset with the branch half as its load; dc_gain_028_db, dc_gain_048_db, dc_gain_068_db and unity_gain_mhz in hold; slew_rise_v_us and slew_fall_v_us over a hold and the next reset; input_cap_pf; noise_density_nv at 10 MHz with gm1_ms and noise_factor (vn^2 gm1 / 4kT, gm1 of one input device) | 8 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 16 s |
 
-The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine (signoff/opamp.toml for opamp_loop). Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
 
-The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands over Cf (C1, C2, Cf and 0.8 pF of op-amp input capacitance), which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on C1. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels; that part is under 5 % of the total here. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
+The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands, which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on the island. The charge is the integral of the current through the switches that reset each island (the op-amp's reset device on rst and the C2 top reset switch), each cut at its island end by a zero-volt source, so every capacitance on the island in the simulated netlist counts, extracted wiring and gates included. It is referred to the input through the island charge that one volt of differential input leaves at 10 kHz (C1), measured in the same run. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels, mostly shot noise of leakage into the open virtual ground in hold. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
 ## Use
 

@@ -67,3 +67,103 @@ The noise estimate is 246 uV at tt and 288 uV at ff_hot against 200 uV. The hold
 | 3 | mirror 40u/0.5u | 285 uV | met |
 
 With the kT/C terms at about 110 to 150 uV, the op-amp share at ff_hot has to fall by about 2.7 times in power. That takes about twice the Cc and twice the pair gm to keep the settling, which is about 0.36 mA more per op-amp, or near 2.7 mW against the 2 mW row. The row stays open until the first stage is reworked.
+
+## Noise closure of the reworked op-amp
+
+### Split of the first cut's noise at ff_hot
+
+The kit's per-device noise summary does not add up, so we split the noise by making one part noiseless at a time and taking the difference in power from the full figure. A MOS part was made quiet with a copy of the kit's lv model cards whose channel thermal and flicker noise coefficients are zero (fnto, fntedgeo and the nfa, nfb and nfc terms), and an rppd part with an ngspice resistor of the same value and its noise off. Each phase was integrated below and above 100 MHz. A first try that put in VCCS conductances for the resistors did not add up (the shares summed to 1.34 times the total in the reset band below 100 MHz), so the resistors were replaced by plain resistors, after which the shares sum to 0.97 to 1.0 of the total in every band. The analysis decks were made by hand from the noise bench's decks and are not part of the project.
+
+Noise bench decks at ff_hot, first cut, schematic, with the island charge integrated through the reset switches (see the next note). Figures in uVrms, differential:
+
+| Part made quiet | Reset, below 100 MHz | Reset, above | Hold, below 100 MHz | Hold, above | Both phases |
+|---|---|---|---|---|---|
+| none (full figure) | 94.4 | 103.0 | 201.8 | 145.0 | 285.1 |
+| input pair | 55.6 | 31.4 | 159.9 | 85.3 | 192.1 |
+| mirror | 38.3 | 18.6 | 109.2 | 54.7 | 129.3 |
+| tail | 8.1 | 13.1 | 10.4 | 15.8 | 24.4 |
+| driver | 5.8 | 14.5 | 17.6 | 45.1 | 50.8 |
+| class-AB pull-up | 6.8 | 16.7 | 20.2 | 51.4 | 58.1 |
+| pull-up bias (resistors and refresh switch) | 6.5 | 2.4 | 9.2 | 0 | 11.5 |
+| nulling resistor | 9.1 | 20.7 | 27.7 | 62.4 | 71.9 |
+| reset T-switch | 14.2 | 64.1 | 21.8 | 0 | 69.2 |
+| R | 53.6 | 25.1 | 0 | 3.6 | 59.3 |
+| S1 | 2.5 | 1.2 | 0.9 | 27.9 | 28.0 |
+| C2 switches | 26.5 | 58.3 | 22.0 | 33.6 | 75.6 |
+| bias block, clock generator | 0 | 0 | 0 | 0 | 0 |
+| left with every part quiet | 17.8 | 6.9 | 25.5 | 3.1 | 32.0 |
+
+The bias block and the clock generator add nothing, because both op-amps share them and their noise is common to the two halves. The passives (R, S1, the C2 switches and the reset switch) take 122 uV, and doubling the reset switch width did not move its share (reset 139.7 against 138.3 uV), so that share is kT/Cf and not the switch's resistance inside the loop. The part left with every device quiet has a 1/f^2 spectrum below 1 MHz in hold, which is the shot noise of junction and gate leakage into the open virtual ground integrated from 10 kHz. The op-amp takes 256 uV, of which the pair and the mirror are 230 uV and the second stage with the nulling resistor 105 uV, mostly above 100 MHz.
+
+Single devices in .noise at 10 MHz and ff_hot give the kit's drain noise as 2.7 times 4kT gm for the lv PMOS and 1.8 times for the lv NMOS (2.5 and 1.5 at 100 MHz), whatever the length and inversion level. The pair alone therefore sets a noise factor of about 5.4 on the definition vn^2 gm1 / 4kT, with gm1 the gm of one input device, before the mirror adds its share.
+
+### Reset-phase island charge
+
+The noise command summed the frozen charge with a fixed 0.8 pF for the op-amp input. It now integrates the current through the switches that reset each island (the reset T-switch's device on rst and the C2 top reset switch), so every capacitance on the island in the simulated netlist counts. On the first cut at ff_hot the reset term moved from 146.2 to 139.7 uV and the total from 288.3 to 285.1 uV (noise bench, schematic).
+
+### Levers tried on single corners
+
+Before the recorded attempts the levers were tried one corner at a time (noise bench at ff_hot, step at ss_hot and ff_hot, loop at ff_hot, ss_hot and ss_cold, schematic). What they showed:
+- Mirror source resistors of 400 ohm with Cc = 6 pF and 550 uA tails left 1.9 % at ss_hot. When g dips at the start of hold, the diode node rose to within 0.05 V of the tail, so the input device on g went into triode and the other device kept a third of the tail current, and the mirror output left saturation as first fell. The hold was then a slow large-signal ramp, not a slew.
+- A short, wide pair (480u/0.2u) gives gm/Id near 17 at 125 C against 13 for 300u/0.35u, with less gate area, so it raises gm1 without raising Cin.
+- The nulling resistor at half its value dropped pm_reset to 43 deg at ff_hot and raised the noise. At 1.5 times it raised the margin but slowed the settling at ss_hot to 0.24 %.
+- A capacitor on the op-amp output lowers the wide-band share that Cc does not set: 1 pF took 6.6 uV off at ff_hot and sped up the settling, 2 pF about 11 uV and 3 pF about 15 uV (with the nulling resistor raised to keep pm_reset), and 4 pF missed the settling (0.15 % at ss_hot).
+- A second stage idling at 200 uA raised the noise (more pull-up noise at the output), and one at 100 uA missed the settling at ss_hot (0.33 %), so it idles at 120 uA.
+- Cc = 7 pF gave 194.5 uV but missed the settling (0.146 % at ff_hot, 0.106 % at ss_hot). With the nulling resistor lowered to recover the settling, pm_reset fell to 56 deg at ff_hot.
+
+### Attempt 1: 600 uA tails, degenerated mirror, 6 pF Cc, 3 pF output capacitor
+
+Pair 480u/0.2u on a 600 uA tail, mirror 80u/0.5u with about 200 ohm source resistors, driver 80u/0.5u, pull-up 48u/0.5u (120 uA idle), Cc 6 pF with about 450 ohm, 3 pF on the output, and the vref follower cut from 100 to 33 uA. Schematic, every corner, feedthrough and offset over their samples at tt:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| noise (uVrms) | 163.1 | 137.9 | 180.7 | 152.2 | 197.7 |
+| settle_error_pct | 0.0056 | 0.0054 | 0.055 | 0.0026 | **0.284** |
+| pm_reset / pm_hold (deg) | 68.2 / 78.1 | 74.9 / 87.8 | 63.9 / 76.4 | 68.1 / 79.8 | 58.2 / 76.3 |
+| thd / tone35 thd (dBc) | -95.4 / -95.7 | -91.4 / -89.4 | -85.9 / -79.7 | -97.8 / -97.6 | -68.5 / -64.3 |
+
+Power 1.91 mW at tt, feedthrough -74.3 dB and offset within 2.6 mV. The settling missed at ff_hot for the reason found on the single corners: the g dip put the input device on g into triode (diode node 0.41 V against a tail of 0.44 V), and first sat at 0.10 V, where the degenerated mirror sank under 300 uA. THD at ff_hot fell by 15 dB for the same reason.
+
+### Attempt 2: smaller mirror resistors, 6.4 pF Cc, 3.5 pF output capacitor
+
+The mirror source resistors went down to about 110 ohm, Cc up to 6.4 pF with about 500 ohm, and the output capacitor up to 3.5 pF. Schematic, every corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| noise (uVrms) | 161.5 | 137.8 | 178.2 | 151.1 | 196.5 |
+| settle_error_pct | 0.0069 | 0.0043 | 0.058 | 0.0027 | 0.0165 |
+| pm_reset / pm_hold (deg) | 72.8 / 80.8 | 75.8 / 91.0 | 68.5 / 78.3 | 71.8 / 82.6 | 60.2 / 76.0 |
+| thd / tone35 thd (dBc) | -95.7 / -94.8 | -91.0 / -88.8 | -85.5 / -79.6 | -96.3 / -96.9 | -78.3 / -75.2 |
+| opamp_loop pm_reset (deg) | 72.7 | 75.9 | 68.7 | 71.5 | 59.6 |
+
+Power 1.91 mW at tt, feedthrough -74.3 dB (20 samples) and offset within 3.3 mV (30 samples). Every row is met, with 3.5 uV left on the noise row at ff_hot, short of the 185 uV aimed at. The split at ff_hot (same method as for the first cut):
+
+| Part made quiet | Reset, below 100 MHz | Reset, above | Hold, below 100 MHz | Hold, above | Both phases |
+|---|---|---|---|---|---|
+| none (full figure) | 86.7 | 95.5 | 139.2 | 51.2 | 196.6 |
+| input pair | 46.3 | 19.0 | 109.7 | 21.2 | 122.5 |
+| mirror | 21.0 | 7.8 | 49.8 | 10.0 | 55.5 |
+| tail | 7.2 | 11.3 | 10.3 | 6.3 | 18.0 |
+| driver and pull-up | 15.7 | 13.1 | 31.4 | 29.1 | 47.4 |
+| nulling resistor | 15.2 | 12.5 | 29.6 | 27.3 | 44.9 |
+| reset T-switch | 16.4 | 65.3 | 21.3 | 0.1 | 70.6 |
+| R, S1 and the C2 switches | 59.1 | 62.5 | 19.8 | 19.4 | 90.4 |
+| left with every part quiet | 24.5 | 9.0 | 44.6 | 8.4 | 52.4 |
+
+The op-amp now takes 151 uV (256 in the first cut), the passives 115 uV and the leakage shot noise left with every part quiet 52 uV. The wide-band share of the hold phase fell from 145 to 51 uV. Reaching 185 uV needs the op-amp's share down to about 135 uV, which with this first stage takes about 1.35 times the Cc and the pair gm at the same settling, near 0.8 mA of tail current per op-amp and 2.4 mW.
+
+### Attempt 3: narrower driver, 8 pF Cc, larger class-AB coupling
+
+The driver went from 80u to 40u, so that first idles higher and has room to swing down before the mirror leaves saturation, the class-AB coupling from 4.5 to 5.25 pF, and with the faster large-signal step that this gives, Cc went up to 8 pF. Schematic, every corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| noise (uVrms) | 154.1 | 130.9 | 171.4 | 143.6 | 192.4 |
+| settle_error_pct | 0.0051 | 0.029 | 0.048 | 0.0033 | 0.026 |
+| pm_reset / pm_hold (deg) | 75.0 / 80.6 | 83.8 / 90.2 | 68.0 / 77.6 | 76.5 / 82.6 | 58.2 / 74.0 |
+| thd / tone35 thd (dBc) | -93.9 / -93.5 | -89.3 / -87.3 | -78.9 / -74.5 | -95.7 / -96.5 | -81.8 / -79.6 |
+| opamp_loop pm_reset (deg) | 74.8 | 84.0 | 68.3 | 76.1 | 57.5 |
+
+Power 1.92 mW at tt, feedthrough -74.4 dB (20 samples), offset within 3.3 mV (30 samples), and SINAD at least 72.2 dB (tone) and 69.3 dB (tone35), both at ss_hot, where attempt 2 gave 82 and 77 dB. Every row is met and this is the design kept, but the noise at ff_hot is 192.4 uV, not the 185 uV aimed at. Cc beyond 8 pF, a larger output capacitor or a weaker second stage each traded the last few microvolts for a missed settling or a pm_reset near 55 deg. The rest of the gap is the first stage's share in the hold phase, which only more Cc with a matching pair gm (tail current) can lower within this topology, and the leakage shot noise that the static estimate integrates from 10 kHz although the island is reset every 100 ns.
+
+The nulling resistor at a tenth of its length (attempt 3's sizes otherwise, schematic) gives pm_reset -1.3 deg in opamp_loop and -1.4 deg in the loop bench at tt, and between -2.1 and 1.6 deg in both at every corner, so the planted fault of the drawn op-amp is caught by pm_reset in both configurations. It first made opamp_loop fail in its slew transient instead (timestep too small at the first steps, which voids the whole run), and a 1 Gohm resistor across the bench's 1 MH DC-path inductor mended that without moving any figure of the clean op-amp.
