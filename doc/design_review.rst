@@ -117,10 +117,32 @@ first row was added after the review and has not been reviewed again.
    * - Noise at every corner. With Cc = 2.85 pF and a mirror whose gm exceeds the pair's
        (weak inversion, needed for the pair's drain headroom), the op-amp noise factor is about
        4 instead of 2 (3.5 after the mirror was narrowed), and the hold-phase noise alone is 250 uV at ff_hot.
+       Cc and the noise factor alone reach only 200 to 223 uV, because 56 % of the hold noise
+       lies above 100 MHz, and a larger pair raises Cin.
      - serious
-     - Not fixed. Three attempts are recorded in the failure notes. Reaching 200 uV needs about
-       twice the Cc and twice the pair gm, which costs about 0.9 mW against the 2 mW row.
-     - ``noise.noise_uvrms``, every corner; the row stands in ``signoff/pending``.
+     - The noise was split by band and by part at ff_hot (failure notes). The op-amp was
+       reworked: a short, wide pair on a 600 uA tail, mirror source resistors, Cc = 8 pF, a
+       second stage idling at 120 uA with a narrower driver, 3.5 pF on the output for the
+       wide-band share, and a 33 uA vref follower. 192.4 uV at ff_hot, 1.92 mW at tt.
+     - ``noise.noise_uvrms``, every corner; the three attempts in the failure notes.
+   * - The reset-phase noise sums the island charge with a fixed 0.8 pF of op-amp input
+       capacitance, so a reworked pair or extracted wiring on the island changes the estimate
+       without a sign.
+     - serious
+     - The noise command integrates the current through the switches that reset each island,
+       so every capacitance on the island in the simulated netlist counts.
+     - ``tests/test_noise.py`` (kT/C of a known island, a larger gate raises the term).
+   * - A pm_reset bench for the op-amp alone with C1 as a lumped 3 pF at g would load it with
+       about 4.9 pF instead of about 1.9 pF and could fail a good op-amp.
+     - serious
+     - opamp_loop loads the op-amp with the branch half: C1 through R and the 100 ohm source,
+       Cf across the reset switch, C2 in its reset state and 1 pF at the output.
+     - ``opamp_loop.pm_reset_deg`` in ``signoff/opamp.toml``, every corner.
+   * - The op-amp's DC gain came from a run outside the project's benches.
+     - serious
+     - opamp_loop prints the hold-phase gain at outputs of 0.28, 0.48 and 0.68 V, the
+       unity-gain frequency, the slew both ways, the input capacitance and the noise factor.
+     - ``opamp_loop``, every corner (figures only, no row).
 
 Cases worked through that held: switch overdrive at ss_cold (reset switch about 0.13 V, S1 about
 0.4 V), tail headroom of the PMOS pair at ss_cold (0.16 to 0.25 V), inputs down to 0.05 V with 6 dB

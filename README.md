@@ -66,7 +66,7 @@ One block a file under circuits/. circuits/ciesh.spice holds the top level and t
 | bias | iref vbp vbp_load vref vdd vss | low-voltage NMOS cascode mirror from iref, PMOS reference units for vbp and vbp_load, vref from a replica and a 33 uA NMOS follower into rppd, decoupled by 30 pF |
 | clockgen | clk phi1 phi2 phi2d vdd vss | cross-coupled NOR non-overlap with rppd-cmim delays, phi2d as a delayed copy of phi2, tapered drivers |
 
-Device junction areas are left to the kit's MOS wrappers, which compute them when they are 0. The simulated netlist carries them (the op-amp driver, 80 um in 16 fingers, has ad = 15.2 um2).
+Device junction areas are left to the kit's MOS wrappers, which compute them when they are 0. The simulated netlist carries them (the op-amp driver, 40 um in 8 fingers, has ad = 7.6 um2).
 
 Ports that differ from the plan:
 

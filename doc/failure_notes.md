@@ -164,6 +164,6 @@ The driver went from 80u to 40u, so that first idles higher and has room to swin
 | thd / tone35 thd (dBc) | -93.9 / -93.5 | -89.3 / -87.3 | -78.9 / -74.5 | -95.7 / -96.5 | -81.8 / -79.6 |
 | opamp_loop pm_reset (deg) | 74.8 | 84.0 | 68.3 | 76.1 | 57.5 |
 
-Power 1.92 mW at tt, feedthrough -74.4 dB (20 samples), offset within 3.3 mV (30 samples), and SINAD at least 72.2 dB (tone) and 69.3 dB (tone35), both at ss_hot, where attempt 2 gave 82 and 77 dB. Every row is met and this is the design kept, but the noise at ff_hot is 192.4 uV, not the 185 uV aimed at. Cc beyond 8 pF, a larger output capacitor or a weaker second stage each traded the last few microvolts for a missed settling or a pm_reset near 55 deg. The rest of the gap is the first stage's share in the hold phase, which only more Cc with a matching pair gm (tail current) can lower within this topology, and the leakage shot noise that the static estimate integrates from 10 kHz although the island is reset every 100 ns.
+Power 1.92 mW at tt, feedthrough -74.4 dB (20 samples), offset within 3.3 mV (30 samples), and SINAD at least 72.2 dB (tone) and 69.3 dB (tone35), both at ss_hot, where attempt 2 gave 82 and 77 dB. The stretch row at 20 MS/s fell from -84.4 dBc on the first cut to -61.3 dBc at tt (tone20), still within its -60 dBc, because a 23 ns hold leaves little time for the slower large-signal step of the larger Cc. Every row is met and this is the design kept, but the noise at ff_hot is 192.4 uV, not the 185 uV aimed at. Cc beyond 8 pF, a larger output capacitor or a weaker second stage each traded the last few microvolts for a missed settling or a pm_reset near 55 deg. The rest of the gap is the first stage's share in the hold phase, which only more Cc with a matching pair gm (tail current) can lower within this topology, and the leakage shot noise that the static estimate integrates from 10 kHz although the island is reset every 100 ns.
 
 The nulling resistor at a tenth of its length (attempt 3's sizes otherwise, schematic) gives pm_reset -1.3 deg in opamp_loop and -1.4 deg in the loop bench at tt, and between -2.1 and 1.6 deg in both at every corner, so the planted fault of the drawn op-amp is caught by pm_reset in both configurations. It first made opamp_loop fail in its slew transient instead (timestep too small at the first steps, which voids the whole run), and a 1 Gohm resistor across the bench's 1 MH DC-path inductor mended that without moving any figure of the clean op-amp.
