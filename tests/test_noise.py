@@ -133,3 +133,28 @@ def test_larger_gate_capacitance_raises_the_reset_term(tmp_path):
     assert large > 1.15 * small
     for gain, total in ((small_gain, small), (large_gain, large)):
         assert total == pytest.approx((KT * gain * 1e-12) ** 0.5 / 1e-12, rel=0.03)
+
+
+def test_cut_an_extracted_style_netlist():
+    extracted = """.subckt opamp inp inn out rst vref phi1 phi2 vbp vbp_load vdd vss
+X0 middle phi1 RST vss sg13_lv_nmos ad=1.2p pd=5.4u as=1.2p
++ ps=5.4u w=5u l=0.13u
+X1 rst phi1 middle vss sg13_lv_nmos ad=1.2p pd=5.4u as=1.2p ps=5.4u w=5u l=0.13u
+X2 diode inn tail tail sg13_lv_pmos w=12u l=0.2u
+C0 rst vss 12.5f
+.ends
+"""
+    text = noise.cut_islands(extracted, "opamp", [("island_charge", ("rst", "inn"))])
+    lines = text.splitlines()
+    assert "Vcut_island_charge_cut1 RST island_charge_cut1 0" in lines
+    assert "Vcut_island_charge_cut2 rst island_charge_cut2 0" in lines
+    assert any(line.startswith("X0 middle phi1 island_charge_cut1 vss sg13_lv_nmos") and "w=5u" in line
+               for line in lines)
+    assert any(line.startswith("X1 island_charge_cut2 phi1 middle") for line in lines)
+    assert "X2 diode inn tail tail sg13_lv_pmos w=12u l=0.2u" in lines
+    assert "C0 rst vss 12.5f" in lines
+
+
+def test_garbled_deck_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        noise.run_deck("* garbled\nXnothing a b nomodel\n.end\n", "garbled", tmp_path, ["noise_total"])
