@@ -12,7 +12,7 @@ Xinp first inp tail tail sg13_lv_pmos w=480u l=0.2u ng=40
 * The source resistors lower the mirror's share of the input noise. They are kept small, because
 * the diode node must stay below the tail while g dips at the start of hold. At 200 ohm the input
 * device on g left saturation at ff_hot and the hold settled to only 0.28 %.
-Xdiode diode diode source_diode vss sg13_lv_nmos w=80u l=0.5u ng=16
+Xdiode diode diode source_diode vss sg13_lv_nmos w=80u l=0.5u ng=16 ; wide, for a low diode voltage under the tail
 Xmirror first diode source_mirror vss sg13_lv_nmos w=80u l=0.5u ng=16
 Xdegen_diode source_diode vss vss rppd w=4u l=1.5u ; about 110 ohm
 Xdegen_mirror source_mirror vss vss rppd w=4u l=1.5u
