@@ -5,7 +5,7 @@ Xtail tail vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=60 ; 60 units of vbp: 600 uA
 
 * INPUT PAIR
 * The bulks go to the tail node. The lower threshold leaves the tail about 0.27 V at ss_cold with vref at 0.23 V.
-Xinn diode inn tail tail sg13_lv_pmos w=480u l=0.2u ng=40 ; short and wide for gm/Id near 17 at 125 C, 0.5 pF at inn
+Xinn diode inn tail tail sg13_lv_pmos w=480u l=0.2u ng=40 ; short and wide for gm/Id near 17 at 125 C, 0.6 pF at inn
 Xinp first inp tail tail sg13_lv_pmos w=480u l=0.2u ng=40
 
 * MIRROR LOAD
