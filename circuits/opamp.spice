@@ -36,7 +36,7 @@ Xbias4 bias3 vbp_load vss rppd w=0.5u l=480u
 Xrefresh gate_load phi1 vbp_load vss sg13_lv_nmos w=1u l=1u ng=1
 
 * COMPENSATION
-Xnull first miller vss rppd w=2u l=3.6u ; about 500 ohm
+Xnull first miller vss rppd w=3u l=5.52u ; 500 ohm, wide enough that a tenth of its length is still drawable
 Xcc1 miller out cap_cmim w=36.5u l=36.5u ; 4 x 2 pF
 Xcc2 miller out cap_cmim w=36.5u l=36.5u
 Xcc3 miller out cap_cmim w=36.5u l=36.5u
