@@ -1,8 +1,15 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/ciesh.sim.tone/spec/tone/tt
+DRAWN := branch
 
-.PHONY: setup test check sim stimulus clean
+# KLayout finds the kit's PCell library and technology through KLAYOUT_PATH. With -zz it reads
+# and writes no settings, so an empty HOME draws the same layout.
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT := klayout -zz
+
+.PHONY: setup test check sim stimulus layout plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -10,7 +17,19 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout:
+	mkdir -p build/gds
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/$$cell.py -rd output=build/gds/$$cell.gds || exit 1; \
+	done
+
+plots: layout
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png \
+			-rd width=900 -rd height=700 || exit 1; \
+	done
+
+check: test layout
 	@echo "open rows and parts (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
