@@ -67,3 +67,9 @@ The noise estimate is 246 uV at tt and 288 uV at ff_hot against 200 uV. The hold
 | 3 | mirror 40u/0.5u | 285 uV | met |
 
 With the kT/C terms at about 110 to 150 uV, the op-amp share at ff_hot has to fall by about 2.7 times in power. That takes about twice the Cc and twice the pair gm to keep the settling, which is about 0.36 mA more per op-amp, or near 2.7 mW against the 2 mW row. The row stays open until the first stage is reworked.
+
+## Drawn core
+
+### Feedthrough charge read from integrated source currents
+
+The first branch_feedthrough deck integrated the currents of the two sources that hold gp and gn with ngspice's integ() and gave -44 dB at tt (schematic, no mismatch), and -41.7 dB when the integral was taken on the simulator's own time points. The cause was the bench, not the branch. The charge steps at the switch edges are about 1 pC in 0.2 ns, and a trapezoidal sum of the gear-integrated currents leaves an error of a few tenths of a percent of each step, which does not cancel between the halves. The deck now copies both currents with current-controlled sources into one 1 pF capacitor, which the simulator integrates with the same method and steps as the branch. The same run gives -75.1 dB.
