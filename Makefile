@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/ciesh.sim.tone/spec/tone/tt
-DRAWN := branch
+DRAWN := branch opamp
 
 # KLayout finds the kit's PCell library and technology through KLAYOUT_PATH. With -zz it reads
 # and writes no settings, so an empty HOME draws the same layout.

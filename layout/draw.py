@@ -53,8 +53,9 @@ class Canvas:
         for step in range(first, last):
             cut = VIAS[step]
             self.square(cut, x, y, VIA_SIZE[cut])
-            self.square(METALS[step], x, y, VIA_PAD[cut])
-            self.square(METALS[step + 1], x, y, VIA_PAD[cut])
+            for metal in (step, step + 1):
+                inner = first < metal < last
+                self.square(METALS[metal], x, y, max(VIA_PAD[cut], 0.4 if inner else 0))
 
     def wire(self, layer, x1, y1, x2, y2, width=None):
         """Straight horizontal or vertical wire between two centre points."""
@@ -93,12 +94,16 @@ def boxes(cell, layer):
 def mos(canvas, device, x, y, kind="nmos"):
     """Transistor with its gates joined below, even diffusions joined on Metal1 above and odd
     diffusions on a Metal2 bar across the middle. Returns the stub points of the drain (even),
-    source (odd) and gate."""
+    source (odd) and gate, and the right edge of the device."""
     fingers = device.count("ng")
     finger = device.um("w") / fingers
     cell = canvas.pcell(kind, x, y, w=f"{device.um('w'):.3f}u", l=f"{device.um('l'):.3f}u", ng=fingers)
-    stripes = sorted((b for b in boxes(cell, "Metal1") if b.height() >= finger - 1e-3), key=lambda b: b.left)
-    gates = sorted((b for b in boxes(cell, "GatPoly") if b.height() > finger), key=lambda b: b.left)
+    # The pmos PCell draws each diffusion's Metal1 and each gate twice, so shapes are taken once by position.
+    stripes = sorted({b.left: b for b in boxes(cell, "Metal1") if b.height() >= finger - 1e-3}.values(),
+                     key=lambda b: b.left)
+    gates = sorted({b.left: b for b in boxes(cell, "GatPoly") if b.height() > finger}.values(),
+                   key=lambda b: b.left)
+    assert len(stripes) == fingers + 1 and len(gates) == fingers, f"{device.name}: unexpected PCell"
     even, odd = stripes[0::2], stripes[1::2]
 
     # DRAINS
@@ -126,4 +131,4 @@ def mos(canvas, device, x, y, kind="nmos"):
     canvas.square("Cont", *gate, 0.16)
     canvas.box("Metal1", centre - 0.25, y - 0.66, centre + 0.25, y - 0.22)
     canvas.via(*gate, "Metal1", "Metal2")
-    return {"d": drain, "s": source, "g": gate}
+    return {"d": drain, "s": source, "g": gate, "right": x + cell.dbbox().right}

@@ -29,11 +29,29 @@ class Device:
     def __init__(self, name, nodes, model, params):
         self.name, self.nodes, self.model, self.params = name, nodes, model, params
 
+    def part(self, parts, **changes):
+        """One of `parts` equal parallel pieces (widths and fingers divided), or a copy with changes."""
+        params = dict(self.params)
+        for key in ("w", "ng"):
+            if key in params and parts > 1:
+                params[key] = params[key] / parts
+        assert parts == 1 or self.count("ng") % parts == 0, f"{self.name}: ng not divisible by {parts}"
+        params.update(changes)
+        return Device(self.name, list(self.nodes), self.model, params)
+
     def um(self, key):
         return self.params[key] * 1e6
 
     def count(self, key):
         return int(round(self.params.get(key, 1)))
+
+
+def ports(path, cell):
+    for line in lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise ValueError(f"{path}: no subcircuit {cell}")
 
 
 def read(path, cell):
