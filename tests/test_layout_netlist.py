@@ -34,7 +34,7 @@ def test_parts_divide_width_and_fingers():
 
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError):
-        netlist.read(CASES / "netlist_sizes.spice", "nokit")
+        netlist.read(CASES / "netlist_sizes.spice", "missing")
 
 
 def test_garbled_size_fails():
