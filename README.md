@@ -19,7 +19,7 @@ During phi1 (clk high) each op-amp is reset to unity gain, C1 samples the input 
 
 ## Results
 
-Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as transistors, estimated wire loads), worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and over 20 or 30 fixed-seed mismatch samples at tt where the row says so. Nothing is drawn or extracted yet.
+Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as transistors, estimated wire loads), worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and over 20 or 30 fixed-seed mismatch samples at tt where the row says so. The branch and the op-amp are drawn and signed off alone in their own configurations (doc/drawn_core.md), but this table does not simulate their extraction yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -100,8 +100,9 @@ Plain ngspice decks under benches/, except noise, which is a command. Sources ha
 | loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 3 s |
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 16 s |
+| branch_feedthrough | feedthrough_db, c1_pf (the branch alone, extracted; charge of a 6/13 fs transfer-phase tone into the held virtual grounds) | 7 s per sample |
 
-The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` (signoff/branch.toml for branch_feedthrough, extraction included) on this project's machine. Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
 
 The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands over Cf (C1, C2, Cf and 0.8 pF of op-amp input capacitance), which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on C1. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels; that part is under 5 % of the total here. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
@@ -114,7 +115,7 @@ apt-get install make rsync
 python3 -m pip install -r requirements.txt
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make layout` draws the branch and the op-amp into build/gds/ with KLayout, and `make plots` redraws doc/branch_layout.png and doc/opamp_layout.png from them. `make check` runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
 
 signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet (the model, the layout, the planted faults and the datasheet).
 
@@ -122,3 +123,4 @@ signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending
 
 - doc/design_review.rst: the faults found in the plan and in the later changes, with their fixes and the runs that cover them.
 - doc/failure_notes.md: each design failure met so far, with its cause and fix.
+- doc/drawn_core.md: the layout of the branch and the op-amp, and their own sign-off.
