@@ -13,6 +13,7 @@ ports = netlist.ports(NETLIST, "opamp")
 BUS_PITCH = 1.6
 GAP = 3.5
 SEGMENTS = 8   # each bias resistor as this many straight rppd pieces in series
+MEANDER_X = 150.0
 
 
 def mos(name, parts=1):
@@ -39,10 +40,15 @@ NMOS_ROW = ([mos("XRESET_REF"), mos("XRESET_RST"), mos("XRESET_OUT"), mos("XDRIV
 PAIR_ROW = pattern("DABBAD", {"A": "XINN", "B": "XINP", "D": dummy(pair, pair.nodes[3])})
 PMOS_ROW = [mos("XTAIL", 2), mos("XTAIL", 2), mos("XLOAD")]
 CHAIN = ["XBIAS1", "XBIAS2", "XBIAS3", "XBIAS4"]
-CAPACITORS = [["XCC1", "XCC2", "XCC3"], ["XCOUPLE1", "XCOUPLE2", "XCOUPLE3"]]
-drawn = {device.name for device in NMOS_ROW + PAIR_ROW + PMOS_ROW} | set(CHAIN) | {"XNULL"}
-drawn |= {name for group in CAPACITORS for name in group}
+COMPENSATION = [["XCC1", "XCC2", "XCC3", "XCC4"]]
+LOADS = [["XCOUPLE1", "XCOUPLE2", "XCOUPLE3"], ["XCOUT1", "XCOUT2"]]
+RESISTORS = ["XNULL", "XDEGEN_DIODE", "XDEGEN_MIRROR"]
+drawn = {device.name for device in NMOS_ROW + PAIR_ROW + PMOS_ROW} | set(CHAIN) | set(RESISTORS)
+drawn |= {name for group in COMPENSATION + LOADS for name in group}
 assert drawn - {"DUMMY"} == set(devices), f"not placed: {set(devices) - drawn}"
+
+
+row_ends = []
 
 
 def transistors(canvas, y, entries, below, above, pins, kind):
@@ -66,6 +72,7 @@ def transistors(canvas, y, entries, below, above, pins, kind):
         canvas.pcell("ptap1", -2.5, y - 3.2, w=f"{x + 2.0:.2f}u", l="0.78u")
         canvas.via(-2.0, y - 2.81, "Metal1", "Metal2")
         pins.append((below, "vss", (-2.0, y - 2.81)))
+    row_ends.append(x)
     return height
 
 
@@ -76,45 +83,53 @@ def resistor(canvas, device, x, y):
     return [(x + bar.center().x, y + bar.center().y) for bar in (bars[0], bars[-1])], cell.dbbox().height()
 
 
-def capacitors(canvas, y, group, below, pins):
-    """One group of MIM units on a shared bottom plate, top plates bridged on TopMetal1 and brought
-    out below the group to a Metal5 island well clear of the bottom plate."""
-    side = devices[group[0]].um("w")
-    top, bottom = devices[group[0]].nodes
-    x = 0.0
-    for index, name in enumerate(group):
-        assert devices[name].nodes == [top, bottom] and devices[name].um("w") == side
-        canvas.pcell("cmim", x, y + 4.0, w=f"{side}u", l=f"{devices[name].um('l')}u")
-        if index:
-            canvas.box("Metal5", x - 3.0, y + 3.4, x, y + 4.6 + side)
-            canvas.box("TopMetal1", x - 3.5, y + 4.0 + side / 2 - 2, x + 0.5, y + 4.0 + side / 2 + 2)
-        x += side + 3.0
-    canvas.box("TopMetal1", 1.0, y - 0.5, 3.0, y + 5.0)
-    canvas.via(2.0, y + 0.5, "Metal2", "TopMetal1")
-    pins.append((below, top, (2.0, y + 0.5)))
-    canvas.via(6.0, y + 3.7, "Metal2", "Metal5")
-    pins.append((below, bottom, (6.0, y + 3.7)))
-    return side + 5.0, x
+def capacitors(canvas, y, groups, below, pins, x=0.0):
+    """Groups of MIM units side by side, each on a shared bottom plate, with its top plates bridged
+    on TopMetal1 and brought out below the group to a Metal5 island well clear of the bottom plate."""
+    height = 0.0
+    for group in groups:
+        side = devices[group[0]].um("w")
+        top, bottom = devices[group[0]].nodes
+        start = x
+        for index, name in enumerate(group):
+            assert devices[name].nodes == [top, bottom] and devices[name].um("w") == side
+            canvas.pcell("cmim", x, y + 4.0, w=f"{side}u", l=f"{devices[name].um('l')}u")
+            if index:
+                canvas.box("Metal5", x - 3.0, y + 3.4, x, y + 4.6 + side)
+                canvas.box("TopMetal1", x - 3.5, y + 4.0 + side / 2 - 2, x + 0.5, y + 4.0 + side / 2 + 2)
+            x += side + 3.0
+        canvas.box("TopMetal1", start + 1.0, y - 0.5, start + 3.0, y + 5.0)
+        canvas.via(start + 2.0, y + 0.5, "Metal2", "TopMetal1")
+        pins.append((below, top, (start + 2.0, y + 0.5)))
+        canvas.via(start + 6.0, y + 3.7, "Metal2", "Metal5")
+        pins.append((below, bottom, (start + 6.0, y + 3.7)))
+        height = max(height, side + 5.0)
+        x += 4.0
+    return height, x
 
 
 def compensation(canvas, y, below, pins):
-    height, x = capacitors(canvas, y, CAPACITORS[0], below, pins)
-    null = devices["XNULL"]
-    (low, high), tall = resistor(canvas, null, x + 1.0, y + 1.0)
-    width = null.um("w")
-    for net, point in ((null.nodes[0], (low[0] + width / 2 - 0.5, low[1])),
-                       (null.nodes[1], (high[0] - width / 2 + 0.5, high[1]))):
-        canvas.via(*point, "Metal1", "Metal2")
-        pins.append((below, net, point))
-    return max(height, tall + 1.0)
+    """Cc, then the nulling and the two degeneration resistors."""
+    height, x = capacitors(canvas, y, COMPENSATION, below, pins)
+    for name in RESISTORS:
+        device = devices[name]
+        (low, high), tall = resistor(canvas, device, x, y + 1.0)
+        width = device.um("w")
+        for net, point in ((device.nodes[0], (low[0] + width / 2 - 0.5, low[1])),
+                           (device.nodes[1], (high[0] - width / 2 + 0.5, high[1]))):
+            canvas.via(*point, "Metal1", "Metal2")
+            pins.append((below, net, point))
+        height = max(height, tall + 1.0)
+        x += width + 2.0
+    return height
 
 
-def meander(canvas, y, below, pins):
+def meander(canvas, y, below, pins, x):
     """The bias resistors as one meander of straight pieces, joined alternately at top and bottom."""
     pieces = [devices[name].part(1, l=devices[name].params["l"] / SEGMENTS)
               for name in CHAIN for _ in range(SEGMENTS)]
     assert len(pieces) % 2 == 0
-    x, bars, height = 0.0, [], 0.0
+    bars, height = [], 0.0
     for piece in pieces:
         ends, height = resistor(canvas, piece, x, y + 1.0)
         bars.append(ends)
@@ -128,12 +143,19 @@ def meander(canvas, y, below, pins):
     return height + 1.0
 
 
-ROWS = [lambda canvas, y, pins: transistors(canvas, y, NMOS_ROW, 0, 1, pins, "nmos"),
+def switches(canvas, y, pins):
+    """The NMOS row, with the bias meander beside it. The meander rises past the two PMOS rows,
+    whose bands end well left of it, so it adds nothing to the height of the row."""
+    height = transistors(canvas, y, NMOS_ROW, 0, 1, pins, "nmos")
+    meander(canvas, y, 0, pins, MEANDER_X)
+    return height
+
+
+ROWS = [switches,
         lambda canvas, y, pins: transistors(canvas, y, PAIR_ROW, 1, 2, pins, "pmos"),
         lambda canvas, y, pins: transistors(canvas, y, PMOS_ROW, 2, 3, pins, "pmos"),
         lambda canvas, y, pins: compensation(canvas, y, 3, pins),
-        lambda canvas, y, pins: capacitors(canvas, y, CAPACITORS[1], 4, pins)[0],
-        lambda canvas, y, pins: meander(canvas, y, 5, pins)]
+        lambda canvas, y, pins: capacitors(canvas, y, LOADS, 4, pins)[0]]
 
 
 def build(canvas, bands):
@@ -192,6 +214,14 @@ for (band, net), y in bus.items():
 for net, x in spine.items():
     ys = [y for (band, other), y in bus.items() if other == net]
     canvas.wire("Metal4", x, min(ys), x, max(ys))
+
+# The meander must clear every bus and row that it rises past.
+tallest = max(devices[name].um("l") / SEGMENTS for name in CHAIN) + bases[1] + 4.0
+assert tallest < bases[3], "the meander reaches the compensation band"
+assert max(row_ends) + 3.0 < MEANDER_X, "a transistor row runs into the meander"
+for (band, net), y in bus.items():
+    if 0 < band < 3:
+        assert max(reach[band, net]) + 3.0 < MEANDER_X, f"bus {net} runs into the meander"
 
 # PORTS
 for net in ports:
