@@ -73,3 +73,11 @@ With the kT/C terms at about 110 to 150 uV, the op-amp share at ff_hot has to fa
 ### Feedthrough charge read from integrated source currents
 
 The first branch_feedthrough deck integrated the currents of the two sources that hold gp and gn with ngspice's integ() and gave -44 dB at tt (schematic, no mismatch), and -41.7 dB when the integral was taken on the simulator's own time points. The cause was the bench, not the branch. The charge steps at the switch edges are about 1 pC in 0.2 ns, and a trapezoidal sum of the gear-integrated currents leaves an error of a few tenths of a percent of each step, which does not cancel between the halves. The deck now copies both currents with current-controlled sources into one 1 pF capacitor, which the simulator integrates with the same method and steps as the branch. The same run gives -75.1 dB.
+
+### Op-amp PMOS drains shorted to their sources
+
+The first op-amp layout failed LVS with out shorted to vdd. The pmos PCell draws the Metal1 of every diffusion and every gate finger twice, on top of each other, while the nmos PCell draws them once. The layout script took the stripes in order and wired every second one to the drain, so with each stripe listed twice every PMOS drain was joined to its source. The script now takes each stripe once by its position and checks the count against the finger count.
+
+### Well ties too far from the PMOS diffusions
+
+The first op-amp layout had one well tie at the end of each PMOS row, and the kit's DRC reported LU.a (P+ diffusion more than 20 um from an NWell tie) for every device past the first 20 um. Each PMOS row now has a well tie running under its whole length.
