@@ -28,17 +28,39 @@ The op-amp is built in rows, bottom up, each with a band of Metal3 buses under i
 | NMOS | reset T-switch next to the driver at the output, driver, mirror interdigitated as ABABBABA, pull-up bias refresh switch; substrate tie under the row |
 | input pair | DABBAD, each input device in two halves, with shorted dummies at both ends, in its own well tied to the tail; well tie under the row |
 | PMOS | tail in two halves and the class-AB pull-up, in the vdd well; well tie under the row |
-| compensation | Cc as three MIM units on one bottom plate, and the nulling resistor in rppd |
-| coupling | the class-AB coupling capacitors as three MIM units on one bottom plate |
-| bias resistors | the four pull-up bias resistors as one rppd meander, each resistor in eight straight pieces in series |
+| compensation | Cc as four MIM units on one bottom plate, the nulling resistor and the two mirror degeneration resistors in rppd |
+| loads | the class-AB coupling capacitors (three units) and the output capacitor (two units), each group on one bottom plate |
 
-The meander's pieces add 16 contact ends per resistor, under 1 % of its 250 kohm. LVS merges the series pieces and compares no resistor bodies.
+The four pull-up bias resistors form one rppd meander beside the NMOS row, each resistor in eight straight pieces in series. It rises past the two PMOS rows, whose bands end well left of it, and the script checks that clearance. The pieces add 16 contact ends per resistor, under 1 % of its 250 kohm. LVS merges the series pieces.
 
 ## Sign-off of the drawn blocks
 
-| Configuration | Row | Bench | Figure |
-|---|---|---|---|
-| signoff/branch.toml | feedthrough, 20 samples at tt | branch_feedthrough | see the results below |
-| signoff/opamp.toml | pm_reset, every corner | opamp_loop | see the results below |
+Each block has its own configuration of kind analog, with one row on the block alone, simulated on Magic's capacitance-only extraction. `signoff run signoff/branch.toml` ends SIGNOFF PASS. `signoff run signoff/opamp.toml` passes DRC, LVS and its row, and its planted fault stands open (see below).
 
-branch_feedthrough drives the branch alone. Bench sources give phi1, phi2 and phi2d the mid-swing edges of the clock generator at tt (phi1 falls 0.42 ns after clk, phi2 rises at 2.14 ns and phi2d at 3.30 ns, with 0.3 ns edges), through 100 ohm. The inputs come through 100 ohm, and sources hold gp, gn and both outputs at vref. The tone is gated on 0.6 ns after clk falls, just after phi1 opens, and off before phi1 closes again, so every sample is taken at vcm and the whole transfer phase is measured. The differential charge pushed into the held virtual grounds from 0.5 ns after clk falls to 0.5 ns before phi2 falls is read for 13 cycles of a 6/13 fs tone. The reference is the differential charge that a 0.2 V differential step moves onto C1 in the first reset phase, so the figure is feedthrough_db = 20 log of the tone's charge over C1 times the differential input amplitude, with the same measurement (measure/spectrum.py) as the whole-S/H feedthrough bench.
+| Block | Area (um2) | Extracted wiring (fF) | Row | Worst, extracted | Worst, schematic |
+|---|---|---|---|---|---|
+| branch | 42 553 | 1 529 | feedthrough at most -50 dB, 20 samples at tt (branch_feedthrough) | -74.6 dB | -75.0 dB |
+| opamp | 43 886 | 954 | pm_reset at least 55 deg, every corner (opamp_loop) | 55.4 deg at ff_hot | 57.4 deg at ff_hot |
+
+Phase margin in reset on the extracted op-amp, in degrees (opamp_loop):
+
+| tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| 65.1 | 71.6 | 62.0 | 64.5 | 55.4 |
+
+The layout costs about 2 deg at every corner. At ff_hot, taking the wiring capacitance off one net at a time gives back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load. The row has 0.4 deg to spare.
+
+The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
+
+branch_feedthrough drives the branch alone. Bench sources give phi1, phi2 and phi2d the mid-swing edges of the clock generator at tt (phi1 falls 0.42 ns after clk, phi2 rises at 2.14 ns and phi2d at 3.30 ns, with 0.3 ns edges), through 100 ohm. The inputs come through 100 ohm, and sources hold gp, gn and both outputs at vref. The tone is gated on 0.6 ns after clk falls, just after phi1 opens, and off before phi1 closes again, so every sample is taken at vcm and the whole transfer phase is measured. The differential charge pushed into the held virtual grounds from 0.5 ns after clk falls to 0.5 ns before phi2 falls is read for 13 cycles of a 6/13 fs tone. The reference is the differential charge that a 0.2 V differential step moves onto C1 in the first reset phase, so feedthrough_db is 20 log of the tone's charge over C1 times the differential input amplitude. It uses the same measurement (measure/spectrum.py) as the feedthrough bench of the whole S/H.
+
+The 20 samples spread by only 0.2 dB, because the kit's cap_cmim mismatch scales as one over the square root of the unit's area in um2, about 0.06 % for a 15.76 um unit. C1 measured in the bench varies by 0.02 % (sigma) over the samples.
+
+## Planted faults
+
+| Fault | Configuration | Caught by | Result |
+|---|---|---|---|
+| tests/faults/c2_unit.patch: the layout script skips one unit of the p-side C2 | signoff/branch.toml | lvs | caught (C2P area 1739 against 1987 um2) |
+| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | not counted, listed in signoff/pending |
+
+A tenth of the nulling resistor's length (0.33 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um. On it the op-amp prints pm_reset of 8.9 to 17.0 deg at all five corners. At ff_cold the slew transient later in the same deck then stops with 'timestep too small' at 0.2 ps, and a run with an ngspice error gives no figure, so signoff does not count the catch. Note that the match in `signoff extract` compares resistor length: it rejects the faulted copy (L = 0.33 um in the netlist against 0.5 um drawn), so that copy would also fail lvs.
