@@ -14,6 +14,7 @@ BUS_PITCH = 1.6
 GAP = 3.5
 SEGMENTS = 8   # each bias resistor as this many straight rppd pieces in series
 MEANDER_X = 150.0
+row_ends = []  # right end of every transistor row, checked against the meander
 
 
 def mos(name, parts=1):
@@ -46,9 +47,6 @@ RESISTORS = ["XNULL", "XDEGEN_DIODE", "XDEGEN_MIRROR"]
 drawn = {device.name for device in NMOS_ROW + PAIR_ROW + PMOS_ROW} | set(CHAIN) | set(RESISTORS)
 drawn |= {name for group in COMPENSATION + LOADS for name in group}
 assert drawn - {"DUMMY"} == set(devices), f"not placed: {set(devices) - drawn}"
-
-
-row_ends = []
 
 
 def transistors(canvas, y, entries, below, above, pins, kind):
@@ -201,7 +199,7 @@ for first in range(len(stubs)):
     for second in range(first):
         a, b = stubs[first], stubs[second]
         if a[3] != b[3] and abs(a[0] - b[0]) < 0.52 and a[1] < b[2] and b[1] < a[2]:
-            raise RuntimeError(f"stubs cross: {a} {b}")
+            raise RuntimeError(f"stubs of {a[3]} and {b[3]} overlap at x = {a[0]:.2f}")
 
 reach = defaultdict(list)
 for band, net, (x, y) in pins:
