@@ -52,6 +52,13 @@ The layout costs about 2 deg at every corner. At ff_hot, taking the wiring capac
 
 The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
 
+Extracted wiring capacitance on the ports, with every coupling summed (fF). The wiring subcircuit of the top level estimates 60 fF on each x node, 40 fF on each virtual ground and 40 fF on each output, for in-block and between-block wiring together.
+
+| Block | x (p, n) | g or inn | out (p, n) | vref | phi1, phi2, phi2d | vbp, vbp_load |
+|---|---|---|---|---|---|---|
+| branch | 227, 232 | 270, 273 | 225, 225 | 41 | 24, 27, 25 | |
+| opamp | | 28 | 141 | 3 | 18, 1 | 43, 33 |
+
 branch_feedthrough drives the branch alone. Bench sources give phi1, phi2 and phi2d the mid-swing edges of the clock generator at tt (phi1 falls 0.42 ns after clk, phi2 rises at 2.14 ns and phi2d at 3.30 ns, with 0.3 ns edges), through 100 ohm. The inputs come through 100 ohm, and sources hold gp, gn and both outputs at vref. The tone is gated on 0.6 ns after clk falls, just after phi1 opens, and off before phi1 closes again, so every sample is taken at vcm and the whole transfer phase is measured. The differential charge pushed into the held virtual grounds from 0.5 ns after clk falls to 0.5 ns before phi2 falls is read for 13 cycles of a 6/13 fs tone. The reference is the differential charge that a 0.2 V differential step moves onto C1 in the first reset phase, so feedthrough_db is 20 log of the tone's charge over C1 times the differential input amplitude. It uses the same measurement (measure/spectrum.py) as the feedthrough bench of the whole S/H.
 
 The 20 samples spread by only 0.2 dB, because the kit's cap_cmim mismatch scales as one over the square root of the unit's area in um2, about 0.06 % for a 15.76 um unit. C1 measured in the bench varies by 0.02 % (sigma) over the samples.
