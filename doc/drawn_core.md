@@ -48,7 +48,7 @@ Phase margin in reset on the extracted op-amp, in degrees (opamp_loop):
 |---|---|---|---|---|
 | 65.1 | 71.6 | 62.0 | 64.5 | 55.4 |
 
-The layout costs about 2 deg at every corner. At ff_hot, taking the wiring capacitance off one net at a time gives back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load. The row has 0.4 deg to spare.
+The schematic column comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.0 deg at ff_hot and up to 3.5 deg at ss_cold. At ff_hot, taking the wiring capacitance off one net at a time gives back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load. The row has 0.4 deg to spare.
 
 The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
 
