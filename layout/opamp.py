@@ -91,10 +91,12 @@ def capacitors(canvas, y, groups, below, pins, x=0.0):
         start = x
         for index, name in enumerate(group):
             assert devices[name].nodes == [top, bottom] and devices[name].um("w") == side
-            canvas.pcell("cmim", x, y + 4.0, w=f"{side}u", l=f"{devices[name].um('l')}u")
+            cell = canvas.pcell("cmim", x, y + 4.0, w=f"{side}u", l=f"{devices[name].um('l')}u")
+            plate = draw.boxes(cell, "TopMetal1")[0]  # its inset from the MIM edge varies with the size
             if index:
                 canvas.box("Metal5", x - 3.0, y + 3.4, x, y + 4.6 + side)
-                canvas.box("TopMetal1", x - 3.5, y + 4.0 + side / 2 - 2, x + 0.5, y + 4.0 + side / 2 + 2)
+                canvas.box("TopMetal1", x - 3.0 - plate.left - 0.5, y + 4.0 + side / 2 - 2,
+                           x + plate.left + 0.5, y + 4.0 + side / 2 + 2)
             x += side + 3.0
         canvas.box("TopMetal1", start + 1.0, y - 0.5, start + 3.0, y + 5.0)
         canvas.via(start + 2.0, y + 0.5, "Metal2", "TopMetal1")
