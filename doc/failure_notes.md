@@ -81,3 +81,7 @@ The first op-amp layout failed LVS with out shorted to vdd. The pmos PCell draws
 ### Well ties too far from the PMOS diffusions
 
 The first op-amp layout had one well tie at the end of each PMOS row, and the kit's DRC reported LU.a (P+ diffusion more than 20 um from an NWell tie) for every device past the first 20 um. Each PMOS row now has a well tie running under its whole length.
+
+### Op-amp top-plate bridges open after the resize
+
+After Cc went from 31.6 um to 32.6 um units, the op-amp failed LVS with three Cc top plates on their own nets, and DRC reported TM1.b notches. The cmim PCell insets its TopMetal1 plate from the MIM edge by 0.05 um at 31.6 um but by 0.55 um at 32.6 um, and the bridges between plates assumed a fixed inset. The bridges are now drawn from the plate edges of the PCell itself.
