@@ -232,6 +232,10 @@ alter vphi2 dc = 0
 alter vphi2d dc = 0
 alter vset dc = 0
 save out
+* The hold DC path is set to 1 H for the transient. At 1 MH its companion conductance at the
+* first 0.2 ps step is near 1e-19 S, and the extracted op-amp stopped there with 'timestep too
+* small'. 1 H is still above 600 Mohm at 100 MHz.
+alter lpath = 1
 tran 20p 140n 0 20p
 linearize out
 let last = length(time) - 1

@@ -35,20 +35,21 @@ The four pull-up bias resistors form one rppd meander beside the NMOS row, each 
 
 ## Sign-off of the drawn blocks
 
-Each block has its own configuration of kind analog, with one row on the block alone, simulated on Magic's capacitance-only extraction. `signoff run signoff/branch.toml` ends SIGNOFF PASS. `signoff run signoff/opamp.toml` passes DRC, LVS and its row, and its planted fault stands open (see below).
+Each block has its own configuration of kind analog, with one row on the block alone, simulated on Magic's capacitance-only extraction. `signoff run signoff/branch.toml` ends SIGNOFF PASS. `signoff run signoff/opamp.toml` ends SIGNOFF PASS as well.
 
 | Block | Area (um2) | Extracted wiring (fF) | Row | Worst, extracted | Worst, schematic |
 |---|---|---|---|---|---|
 | branch | 42 553 | 1 529 | feedthrough at most -50 dB, 20 samples at tt (branch_feedthrough) | -74.6 dB | -75.0 dB |
-| opamp | 43 886 | 954 | pm_reset at least 55 deg, every corner (opamp_loop) | 55.4 deg at ff_hot | 57.4 deg at ff_hot |
+| opamp | 44 668 | 954 | pm_reset at least 55 deg, every corner (opamp_loop) | 57.4 deg at ff_hot | 59.6 deg at ff_hot |
 
-Phase margin in reset on the extracted op-amp, in degrees (opamp_loop):
+Phase margin in reset (opamp_loop), in degrees:
 
-| tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|
-| 65.1 | 71.6 | 62.0 | 64.5 | 55.4 |
+| Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| extracted | 69.6 | 72.2 | 66.1 | 68.3 | 57.4 |
+| schematic | 72.7 | 75.9 | 68.7 | 71.5 | 59.6 |
 
-The schematic column comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.0 deg at ff_hot and up to 3.5 deg at ss_cold. At ff_hot, taking the wiring capacitance off one net at a time gives back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load. The row has 0.4 deg to spare.
+The schematic row comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.2 deg at ff_hot and up to 3.7 deg at ss_cold. On the first sizing of this topology (Cc of four 31.6 um units), taking the wiring capacitance off one net at a time at ff_hot gave back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load.
 
 The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
 
@@ -68,6 +69,6 @@ The 20 samples spread by only 0.2 dB, because the kit's cap_cmim mismatch scales
 | Fault | Configuration | Caught by | Result |
 |---|---|---|---|
 | tests/faults/c2_unit.patch: the layout script skips one unit of the p-side C2 | signoff/branch.toml | lvs | caught (C2P area 1739 against 1987 um2) |
-| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | not counted, listed in signoff/pending |
+| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | caught (8.7 to 13.1 deg at the five corners) |
 
-A tenth of the nulling resistor's length (0.33 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um. On it the op-amp prints pm_reset of 8.9 to 17.0 deg at all five corners. At ff_cold the slew transient later in the same deck then stops with 'timestep too small' at 0.2 ps, and a run with an ngspice error gives no figure, so signoff does not count the catch. Note that the match in `signoff extract` compares resistor length: it rejects the faulted copy (L = 0.33 um in the netlist against 0.5 um drawn), so that copy would also fail lvs.
+A tenth of the nulling resistor's length (0.36 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um, about a seventh of the correct one. Note that the match in `signoff extract` compares resistor length: it rejected the faulted copy of the first sizing (L = 0.33 um in the netlist against 0.5 um drawn), so such a copy fails lvs as well as pm_reset.

@@ -85,3 +85,7 @@ The first op-amp layout had one well tie at the end of each PMOS row, and the ki
 ### Op-amp top-plate bridges open after the resize
 
 After Cc went from 31.6 um to 32.6 um units, the op-amp failed LVS with three Cc top plates on their own nets, and DRC reported TM1.b notches. The cmim PCell insets its TopMetal1 plate from the MIM edge by 0.05 um at 31.6 um but by 0.55 um at 32.6 um, and the bridges between plates assumed a fixed inset. The bridges are now drawn from the plate edges of the PCell itself.
+
+### Slew transient of opamp_loop on the extracted op-amp
+
+With the op-amp of the second sizing attempt, the extracted netlist stopped the slew transient of opamp_loop at ss_hot with 'timestep too small' 0.2 ps after the start, at node vbp, and the faulted op-amp did the same at ff_cold. The schematic ran. An ngspice error voids the run, so the pm_reset row had no figure at ss_hot although the deck had already printed 66.1 deg. The transient ran with the 1 MH hold DC path set to 1 H or to 1 mH, and with nothing else changed. The deck now sets it to 1 H before the transient, which keeps it open at the loop frequencies.
