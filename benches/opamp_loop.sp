@@ -112,7 +112,11 @@ set supply = "$&vdd"
 * The hold phase lifts out from vref to about vref + 0.5 V when S1 pulls x down, and the next
 * reset brings it back. Each edge's steepest slope over 1 ns is taken on a 20 ps grid.
 save out
+* The hold DC path is 1 H for the transient only. At 1 MH the extracted op-amp still stalled in
+* the first steps at tt and ss_hot with the 1 Gohm across it. 1 H is above 600 Mohm at 100 MHz.
+alter lpath = 1
 tran 20p 140n 0 20p
+alter lpath = 1e6
 linearize out
 let last = length(time) - 1
 let slope = (v(out)[50, last] - v(out)[0, last - 50]) / 1n / 1e6

@@ -88,7 +88,7 @@ After Cc went from 31.6 um to 32.6 um units, the op-amp failed LVS with three Cc
 
 ### Slew transient of opamp_loop on the extracted op-amp
 
-With the op-amp of the second sizing attempt, the extracted netlist stopped the slew transient of opamp_loop at ss_hot with 'timestep too small' 0.2 ps after the start, at node vbp, and the faulted op-amp did the same at ff_cold. The schematic ran. An ngspice error voids the run, so the pm_reset row had no figure at ss_hot although the deck had already printed 66.1 deg. The transient ran with the 1 MH hold DC path set to 1 H or to 1 mH, and with nothing else changed. The deck now sets it to 1 H before the transient, which keeps it open at the loop frequencies.
+The extracted op-amp stopped the slew transient of opamp_loop with 'timestep too small' in its first steps at node vbp: at ss_hot with the second sizing, and at ff_cold with the planted nulling-resistor fault. The schematic ran. An ngspice error voids the run, so the pm_reset row had no figure at ss_hot although the deck had already printed 66.1 deg. The transient ran with the 1 MH hold DC path set to 1 H or to 1 mH and nothing else changed. With the third sizing, 1 Gohm across the path still left the extracted op-amp stalled at tt. The deck now sets the path to 1 H for the transient and back to 1 MH for the analyses that follow.
 
 ## Noise closure of the reworked op-amp
 
