@@ -1,14 +1,20 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/ciesh.sim.tone/spec/tone/tt
+DRAWN := branch opamp
 
-# each block's shortest bench as CONFIG:BENCH; loop and feedthrough stand in for the op-amp and
-# branch benches of their own configurations
+# each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them
 CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/ciesh.toml:clockgen \
 	signoff/opamp.toml:opamp_loop signoff/branch.toml:branch_feedthrough \
 	signoff/ciesh.toml:loop signoff/ciesh.toml:feedthrough
 
-.PHONY: setup test check sim stimulus crossings clean
+# KLayout finds the kit's PCell library and technology through KLAYOUT_PATH. With -zz it reads
+# and writes no settings, so an empty HOME draws the same layout.
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT := klayout -zz
+
+.PHONY: setup test check sim stimulus crossings layout extract plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,7 +22,28 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout:
+	mkdir -p build/gds
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/$$cell.py -rd output=build/gds/$$cell.gds || exit 1; \
+	done
+
+# Magic writes every finger as a device of its own, so the extraction is merged to one device per
+# transistor before the benches simulate it. A layout that does not match its schematic stops here.
+extract: layout
+	mkdir -p build/extracted
+	for cell in $(DRAWN); do \
+		signoff extract -D merged= --out build/extract/$$cell signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) -m layout.parallel build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
+plots: layout
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png \
+			-rd width=900 -rd height=700 || exit 1; \
+	done
+
+check: test extract
 	@echo "open rows and parts (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

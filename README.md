@@ -19,7 +19,7 @@ During phi1 (clk high) each op-amp is reset to unity gain, C1 samples the input 
 
 ## Results
 
-Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as transistors, estimated wire loads), worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and over 20 or 30 fixed-seed mismatch samples at tt where the row says so. Nothing is drawn or extracted yet.
+Figures from `signoff run signoff/ciesh.toml` on the schematic (every block as transistors, estimated wire loads), worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and over 20 or 30 fixed-seed mismatch samples at tt where the row says so. The branch and the op-amp are drawn and signed off alone in their own configurations (doc/drawn_core.md), but this table does not simulate their extraction yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -105,8 +105,9 @@ Plain ngspice decks under benches/, except noise, which is a command. Sources ha
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
 | opamp_loop (signoff/opamp.toml) | pm_reset_deg and reset_crossover_mhz of one op-amp in its reset with the branch half as its load; dc_gain_028_db, dc_gain_048_db, dc_gain_068_db and unity_gain_mhz in hold; slew_rise_v_us and slew_fall_v_us over a hold and the next reset; input_cap_pf; noise_density_nv at 10 MHz with gm1_ms and noise_factor (vn^2 gm1 / 4kT, gm1 of one input device) | 8 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 16 s |
+| branch_feedthrough | feedthrough_db, c1_pf (the branch alone, extracted; charge of a 6/13 fs transfer-phase tone into the held virtual grounds) | 7 s per sample |
 
-The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine (signoff/opamp.toml for opamp_loop). Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the gaps from measure/gaps.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0` on this project's machine (signoff/opamp.toml for opamp_loop, and signoff/branch.toml for branch_feedthrough with its extraction included). Over every corner and sample a whole sign-off run adds up to about 19 CPU minutes. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
 
 The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands, which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on the island. The charge is the integral of the current through the switches that reset each island (the op-amp's reset device on rst and the C2 top reset switch), each cut at its island end by a zero-volt source, so every capacitance on the island in the simulated netlist counts, extracted wiring and gates included. It is referred to the input through the island charge that one volt of differential input leaves at 10 kHz (C1), measured in the same run. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels, mostly shot noise of leakage into the open virtual ground in hold. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
@@ -119,7 +120,7 @@ apt-get install make rsync
 python3 -m pip install -r requirements.txt
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make check` runs the tests and then `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make sim` runs the tone bench at tt and writes doc/tone_spectrum.png. `make layout` draws the branch and the op-amp into build/gds/ with KLayout, and `make plots` redraws doc/branch_layout.png and doc/opamp_layout.png from them. `make check` runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are open. The `signoff run` that made the Results table took 2.5 minutes of wall time on 8 cores. A whole .ci/run from a fresh clone, package checks included, took 2 minutes 39 seconds on the same 8 cores, and .ci/run prints the wall time of `make check` as its last line.
 
 `make crossings` runs outside CI. It runs each block's shortest bench once at the crossings that the specification's ranges allow (slow and cold at 1.0 V, fast and hot at 1.0 V with low and with high passives, slow silicon with low passives, fast silicon with high passives, slow and hot at 1.32 V) through a configuration that it generates under build/crossings/, and writes doc/crossings.md, failures included. It exits non-zero when any run failed. The pairs of configuration and bench are listed in the Makefile. A whole run took 2 minutes of wall time on 2 cores.
 
@@ -129,4 +130,4 @@ signoff/ciesh.limits.toml is an equal copy of the locked limits. signoff/pending
 
 - doc/design_review.rst: the faults found in the plan and in the later changes, with their fixes and the runs that cover them.
 - doc/failure_notes.md: each design failure met so far, with its cause and fix.
-- doc/crossings.md: the figures of each block's shortest bench at the crossings, generated by `make crossings`.
+- doc/drawn_core.md: the layout of the branch and the op-amp, and their own sign-off.

@@ -74,6 +74,28 @@ With the kT/C terms at about 110 to 150 uV, the op-amp share at ff_hot has to fa
 
 The fix of the note on the feedthrough tone in the non-overlap gap started the tone 6 ns after clk fell, which left out the window between the sampling instant and S1 closing, where x follows the input freely. That window belongs to feedthrough. The tone is now let in from the simulated phi1 as it falls through 0.25 V, about 0.5 ns after clk falls at tt, and still stops 200 ps before clk rises. The feedthrough bench (schematic) gives -72.8 dB as the worst of 20 samples at tt, against -74.4 dB before, and without samples -66.4 dB at ss_cold, -64.0 dB at ss_hot, -75.6 dB at ff_cold and -70.1 dB at ff_hot. The row holds with 23 dB of margin at tt.
 
+## Drawn core
+
+### Feedthrough charge read from integrated source currents
+
+The first branch_feedthrough deck integrated the currents of the two sources that hold gp and gn with ngspice's integ() and gave -44 dB at tt (schematic, no mismatch), and -41.7 dB when the integral was taken on the simulator's own time points. The cause was the bench, not the branch. The charge steps at the switch edges are about 1 pC in 0.2 ns, and a trapezoidal sum of the gear-integrated currents leaves an error of a few tenths of a percent of each step, which does not cancel between the halves. The deck now copies both currents with current-controlled sources into one 1 pF capacitor, which the simulator integrates with the same method and steps as the branch. The same run gives -75.1 dB.
+
+### Op-amp PMOS drains shorted to their sources
+
+The first op-amp layout failed LVS with out shorted to vdd. The pmos PCell draws the Metal1 of every diffusion and every gate finger twice, on top of each other, while the nmos PCell draws them once. The layout script took the stripes in order and wired every second one to the drain, so with each stripe listed twice every PMOS drain was joined to its source. The script now takes each stripe once by its position and checks the count against the finger count.
+
+### Well ties too far from the PMOS diffusions
+
+The first op-amp layout had one well tie at the end of each PMOS row, and the kit's DRC reported LU.a (P+ diffusion more than 20 um from an NWell tie) for every device past the first 20 um. Each PMOS row now has a well tie running under its whole length.
+
+### Op-amp top-plate bridges open after the resize
+
+After Cc went from 31.6 um to 32.6 um units, the op-amp failed LVS with three Cc top plates on their own nets, and DRC reported TM1.b notches. The cmim PCell insets its TopMetal1 plate from the MIM edge by 0.05 um at 31.6 um but by 0.55 um at 32.6 um, and the bridges between plates assumed a fixed inset. The bridges are now drawn from the plate edges of the PCell itself.
+
+### Slew transient of opamp_loop on the extracted op-amp
+
+The extracted op-amp stopped the slew transient of opamp_loop with 'timestep too small' in its first steps at node vbp: at ss_hot with the second sizing, and at ff_cold with the planted nulling-resistor fault. The schematic ran. An ngspice error voids the run, so the pm_reset row had no figure at ss_hot although the deck had already printed 66.1 deg. The transient ran with the 1 MH hold DC path set to 1 H or to 1 mH and nothing else changed. With the third sizing, 1 Gohm across the path still left the extracted op-amp stalled at tt. The deck now sets the path to 1 H for the transient and back to 1 MH for the analyses that follow.
+
 ## Noise closure of the reworked op-amp
 
 ### Split of the first cut's noise at ff_hot

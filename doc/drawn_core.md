@@ -1,0 +1,74 @@
+# Drawn core
+
+The sampling branch and the op-amp are drawn by layout/branch.py and layout/opamp.py, short klayout.db scripts that place the kit's PCells (library SG13_dev) and wire them on metal. `make layout` runs both into build/gds/, and `make check` draws them before sign-off, so CI always signs off layouts built from the committed scripts. Every device size is read from the block's netlist by instance name (layout/netlist.py), so a size changed in circuits/ reaches the GDS and the extracted netlist that the benches simulate. layout/draw.py holds the helpers both scripts share: via stacks, port labels and a transistor wired with its gates joined below, its even diffusions on Metal1 above and its odd diffusions on a Metal2 bar. Nothing drawn is committed. `make plots` redraws the two pictures below from the GDS with layout/plot.py.
+
+Extraction is capacitance only, and every port is labelled on Metal2 or Metal3 in the top cell.
+
+## Sampling branch
+
+![Sampling branch](branch_layout.png)
+
+The 48 MIM units of C1, C2 and Cf of both halves form one array of six rows and eight columns, with a ring of 36 dummy units around it. One quadrant is filled with C1, Cf and C2 in turn, alternating the half of each kind, and the other three quadrants follow by mirroring about the vertical axis (which swaps the p and n halves) and by point reflection (which keeps them). Every capacitor therefore has two units in each quadrant and its centroid at the array centre, so a linear gradient moves all six capacitors equally. The script checks the unit count of each capacitor against the netlist.
+
+- Top plates (PLUS) are on the virtual-ground side: gp, gn and the C2 top nodes. They reach TopMetal2 tracks over each column, which end on TopMetal1 buses under the array.
+- Bottom plates (x and the outputs) reach Metal4 tracks under each column through the plate margin.
+- The right half of the array mirrors the left half's track order with the halves swapped.
+- The dummy plates are merged on Metal5 and TopMetal1, shorted to each other and tied to vss, so LVS drops them.
+
+Below the array a band of Metal3 buses collects every net. The switch row sits under the band, with the p-half switches left of the array's axis and the n-half switches as their mirror image. The two input resistors are placed either side of the axis, interdigitated with a shorted dummy outside each. One substrate tie runs under each half of the switch row. The clock phases run on Metal3 under the row.
+
+## Op-amp
+
+![Op-amp](opamp_layout.png)
+
+The op-amp is built in rows, bottom up, each with a band of Metal3 buses under it. Gates are wired down to the band below their row and drains and sources up to the band above, on Metal2. A net that appears in more than one band is joined by a Metal4 spine at the left edge. The script checks that no two Metal2 stubs of different nets overlap.
+
+| Row | Contents |
+|---|---|
+| NMOS | reset T-switch next to the driver at the output, driver, mirror interdigitated as ABABBABA, pull-up bias refresh switch; substrate tie under the row |
+| input pair | DABBAD, each input device in two halves, with shorted dummies at both ends, in its own well tied to the tail; well tie under the row |
+| PMOS | tail in two halves and the class-AB pull-up, in the vdd well; well tie under the row |
+| compensation | Cc as four MIM units on one bottom plate, the nulling resistor and the two mirror degeneration resistors in rppd |
+| loads | the class-AB coupling capacitors (three units) and the output capacitor (two units), each group on one bottom plate |
+
+The four pull-up bias resistors form one rppd meander beside the NMOS row, each resistor in eight straight pieces in series. It rises past the two PMOS rows, whose bands end well left of it, and the script checks that clearance. The pieces add 16 contact ends per resistor, under 1 % of its 250 kohm. LVS merges the series pieces.
+
+## Sign-off of the drawn blocks
+
+Each block has its own configuration of kind analog, with one row on the block alone, simulated on Magic's capacitance-only extraction. `signoff run signoff/branch.toml` ends SIGNOFF PASS. `signoff run signoff/opamp.toml` ends SIGNOFF PASS as well.
+
+| Block | Area (um2) | Extracted wiring (fF) | Row | Worst, extracted | Worst, schematic |
+|---|---|---|---|---|---|
+| branch | 42 553 | 1 529 | feedthrough at most -50 dB, 20 samples at tt (branch_feedthrough) | -74.6 dB | -75.0 dB |
+| opamp | 44 668 | 954 | pm_reset at least 55 deg, every corner (opamp_loop) | 57.4 deg at ff_hot | 59.6 deg at ff_hot |
+
+Phase margin in reset (opamp_loop), in degrees:
+
+| Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| extracted | 69.6 | 72.2 | 66.1 | 68.3 | 57.4 |
+| schematic | 72.7 | 75.9 | 68.7 | 71.5 | 59.6 |
+
+The schematic row comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.2 deg at ff_hot and up to 3.7 deg at ss_cold. On the first sizing of this topology (Cc of four 31.6 um units), taking the wiring capacitance off one net at a time at ff_hot gave back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load.
+
+The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
+
+Extracted wiring capacitance on the ports, with every coupling summed (fF). The wiring subcircuit of the top level estimates 60 fF on each x node, 40 fF on each virtual ground and 40 fF on each output, for in-block and between-block wiring together.
+
+| Block | x (p, n) | g or inn | out (p, n) | vref | phi1, phi2, phi2d | vbp, vbp_load |
+|---|---|---|---|---|---|---|
+| branch | 227, 232 | 270, 273 | 225, 225 | 41 | 24, 27, 25 | |
+| opamp | | 28 | 141 | 3 | 18, 1 | 43, 33 |
+
+branch_feedthrough drives the branch alone. Bench sources give phi1, phi2 and phi2d the mid-swing edges of the clock generator at tt (phi1 falls 0.42 ns after clk, phi2 rises at 2.14 ns and phi2d at 3.30 ns, with 0.3 ns edges), through 100 ohm. The inputs come through 100 ohm, and sources hold gp, gn and both outputs at vref. The tone is gated on 0.6 ns after clk falls, just after phi1 opens, and off before phi1 closes again, so every sample is taken at vcm and the whole transfer phase is measured. The differential charge pushed into the held virtual grounds from 0.5 ns after clk falls to 0.5 ns before phi2 falls is read for 13 cycles of a 6/13 fs tone. The reference is the differential charge that a 0.2 V differential step moves onto C1 in the first reset phase, so feedthrough_db is 20 log of the tone's charge over C1 times the differential input amplitude. It uses the same measurement (measure/spectrum.py) as the feedthrough bench of the whole S/H.
+
+The 20 samples spread by only 0.2 dB, because the kit's cap_cmim mismatch scales as one over the square root of the unit's area in um2, about 0.06 % for a 15.76 um unit. C1 measured in the bench varies by 0.02 % (sigma) over the samples.
+
+## Planted faults
+
+| Fault | Configuration | Caught by | Result |
+|---|---|---|---|
+| tests/faults/c2_unit.patch: the layout script skips one unit of the p-side C2 | signoff/branch.toml | lvs | caught (C2P area 1739 against 1987 um2) |
+| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | caught (8.7 to 13.1 deg at the five corners) |
+
+A tenth of the nulling resistor's length (0.36 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um, about a seventh of the correct one. Note that the match in `signoff extract` compares resistor length: it rejected the faulted copy of the first sizing (L = 0.33 um in the netlist against 0.5 um drawn), so such a copy fails lvs as well as pm_reset.
