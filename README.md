@@ -100,7 +100,8 @@ Plain ngspice decks under benches/, except noise, which is a command. Sources ha
 | offset | offset_mv, signed (inputs at the common mode, 4 cycles) | 6 s per sample |
 | loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 3 s |
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 2 s |
-| opamp_loop (signoff/opamp.toml) | pm_reset_deg and reset_crossover_mhz of one op-amp in its reset with the branch half as its load; dc_gain_028_db, dc_gain_048_db, dc_gain_068_db and unity_gain_mhz in hold; slew_rise_v_us and slew_fall_v_us over a hold and the next reset; input_cap_pf; noise_density_nv at 10 MHz with gm1_ms and noise_factor (vn^2 gm1 / 4kT, gm1 of one input device) | 8 s |
+| opamp_loop (signoff/opamp.toml) | pm_reset_deg and reset_crossover_mhz of one op-amp in its reset with the branch half as its load; dc_gain_028_db, dc_gain_048_db, dc_gain_068_db and unity_gain_mhz in hold; input_cap_pf; noise_density_nv at 10 MHz with gm1_ms and noise_factor (vn^2 gm1 / 4kT, gm1 of one input device) | 2 s |
+| opamp_slew (signoff/opamp.toml) | slew_rise_v_us and slew_fall_v_us of the same op-amp and load over a hold and the next reset | 3 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 16 s |
 | branch_feedthrough | feedthrough_db, c1_pf (the branch alone, extracted; charge of a 6/13 fs transfer-phase tone into the held virtual grounds) | 7 s per sample |
 

@@ -40,16 +40,16 @@ Each block has its own configuration of kind analog, with one row on the block a
 | Block | Area (um2) | Extracted wiring (fF) | Row | Worst, extracted | Worst, schematic |
 |---|---|---|---|---|---|
 | branch | 42 553 | 1 529 | feedthrough at most -50 dB, 20 samples at tt (branch_feedthrough) | -74.6 dB | -75.0 dB |
-| opamp | 44 668 | 954 | pm_reset at least 55 deg, every corner (opamp_loop) | 57.4 deg at ff_hot | 59.6 deg at ff_hot |
+| opamp | 45 561 | 972 | pm_reset at least 55 deg, every corner (opamp_loop) | 55.4 deg at ff_hot | 57.5 deg at ff_hot |
 
 Phase margin in reset (opamp_loop), in degrees:
 
 | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| extracted | 69.6 | 72.2 | 66.1 | 68.3 | 57.4 |
-| schematic | 72.7 | 75.9 | 68.7 | 71.5 | 59.6 |
+| extracted | 72.1 | 80.7 | 66.0 | 73.2 | 55.4 |
+| schematic | 74.8 | 84.0 | 68.3 | 76.1 | 57.5 |
 
-The schematic row comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.2 deg at ff_hot and up to 3.7 deg at ss_cold. On the first sizing of this topology (Cc of four 31.6 um units), taking the wiring capacitance off one net at a time at ff_hot gave back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load.
+The schematic row comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.1 deg at ff_hot and up to 3.3 deg at ss_cold, and leaves the row 0.4 deg to spare. On the first sizing of this topology (Cc of four 31.6 um units), taking the wiring capacitance off one net at a time at ff_hot gave back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load.
 
 The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
 
@@ -69,6 +69,6 @@ The 20 samples spread by only 0.2 dB, because the kit's cap_cmim mismatch scales
 | Fault | Configuration | Caught by | Result |
 |---|---|---|---|
 | tests/faults/c2_unit.patch: the layout script skips one unit of the p-side C2 | signoff/branch.toml | lvs | caught (C2P area 1739 against 1987 um2) |
-| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | caught (8.7 to 13.1 deg at the five corners) |
+| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | caught (1.8 to 6.4 deg at the five corners) |
 
-A tenth of the nulling resistor's length (0.36 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um, about a seventh of the correct one. Note that the match in `signoff extract` compares resistor length: it rejected the faulted copy of the first sizing (L = 0.33 um in the netlist against 0.5 um drawn), so such a copy fails lvs as well as pm_reset.
+A tenth of the nulling resistor's length (0.36 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um, about a seventh of the correct 3.6 um. Note that the match in `signoff extract` compares resistor length: it rejected the faulted copy of the first sizing (L = 0.33 um in the netlist against 0.5 um drawn), so such a copy fails lvs as well as pm_reset.

@@ -88,7 +88,7 @@ After Cc went from 31.6 um to 32.6 um units, the op-amp failed LVS with three Cc
 
 ### Slew transient of opamp_loop on the extracted op-amp
 
-The extracted op-amp stopped the slew transient of opamp_loop with 'timestep too small' in its first steps at node vbp: at ss_hot with the second sizing, and at ff_cold with the planted nulling-resistor fault. The schematic ran. An ngspice error voids the run, so the pm_reset row had no figure at ss_hot although the deck had already printed 66.1 deg. The transient ran with the 1 MH hold DC path set to 1 H or to 1 mH and nothing else changed. With the third sizing, 1 Gohm across the path still left the extracted op-amp stalled at tt. The deck now sets the path to 1 H for the transient and back to 1 MH for the analyses that follow.
+The extracted op-amp stopped the slew transient of opamp_loop with 'timestep too small' in its first steps at node vbp: at ss_hot with the second sizing, and at ff_cold with the planted nulling-resistor fault. The schematic ran. An ngspice error voids the run, so the pm_reset row had no figure at ss_hot although the deck had already printed 66.1 deg. The transient ran with the 1 MH hold DC path set to 1 H or to 1 mH and nothing else changed. With the third sizing, 1 Gohm across the path still left the extracted op-amp stalled at tt, and 1 H left the schematic stalled at ff_cold and ff_hot. At 1 kH the extracted op-amp stalled at ff_cold. With the path at 1 kH and gmin at 1e-15 S the clean op-amp ran at every corner, extracted and schematic, but the faulted one still stalled at ff_cold and voided its phase-margin run. The transient now has its own deck (opamp_slew), with the path at 1 kH and gmin at 1e-15 S, and opamp_loop runs only operating points and small-signal analyses.
 
 ## Noise closure of the reworked op-amp
 
