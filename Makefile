@@ -4,7 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/ciesh.sim.tone/spec/tone/tt
 DRAWN := branch opamp
 
-# each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them
+# each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them.
+# bias reads the op-amps' tail and pull-up devices by name, which the extraction renumbers, so it
+# runs on the schematics.
 CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/ciesh.toml:clockgen \
 	signoff/opamp.toml:opamp_loop signoff/branch.toml:branch_feedthrough \
 	signoff/ciesh.toml:loop signoff/ciesh.toml:feedthrough
@@ -60,7 +62,7 @@ stimulus:
 	$(PYTHON) tests/cases/make_cases.py
 
 crossings:
-	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES)
+	$(PYTHON) benches/crossings.py --schematic bias $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

@@ -98,7 +98,7 @@ def netlists(text):
     return ""
 
 
-def run_pair(config, bench, out, jobs):
+def run_pair(config, bench, out, jobs, schematic=False):
     corners = [crossing[0] for crossing in CROSSINGS]
     if not (ROOT / config).is_file():
         return {corner: {"error": f"configuration {config} is missing"} for corner in corners}, []
@@ -108,6 +108,8 @@ def run_pair(config, bench, out, jobs):
     folder = out / f"{Path(config).stem}.{bench}"
     command = ["signoff", "sim", str(generated.relative_to(ROOT)), bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
+    if schematic:
+        command.append("--schematic")
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = finished.stdout + finished.stderr
     results = parse_output(text, bench, corners)
@@ -186,12 +188,14 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--record", default="doc/crossings.md")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--schematic", action="append", default=[], metavar="BENCH",
+                        help="a bench that probes devices inside a drawn block, run on the schematics")
     arguments = parser.parse_args(argv)
     out = ROOT / arguments.out
     pairs = {}
     for config, bench in arguments.pairs:
         print(f"crossings: {bench} in {config}", flush=True)
-        pairs[config, bench] = run_pair(config, bench, out, arguments.jobs)
+        pairs[config, bench] = run_pair(config, bench, out, arguments.jobs, bench in arguments.schematic)
     (ROOT / arguments.record).write_text(markdown(pairs))
     failed = sum("error" in result for results, _ in pairs.values() for result in results.values())
     print(f"crossings: {failed} failed runs; results in {arguments.record}")

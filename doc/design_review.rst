@@ -56,7 +56,8 @@ say so and stand in ``signoff/pending``.
        24 deg at the 40 MHz hold crossover, so the fault can pass.
      - serious
      - The fault names the pm_reset row, where it costs 47 to 55 deg.
-     - Not built yet: the fault entries stand in ``signoff/pending``.
+     - ``tests/faults/nulling_resistor.patch``, caught by pm_reset in ``signoff/opamp.toml`` and
+       ``signoff/ciesh.toml``.
    * - vref from rppd under 2 kOhm needs about 100 uA, missing from the bias budget, and vref
        follows rppd (0.18 to 0.23 V), which lifts the top output to 0.77 V at ss_hot.
      - minor
@@ -70,7 +71,7 @@ say so and stand in ``signoff/pending``.
    * - One missing C2 unit of eight moves feedthrough only to about -54 dB, which passes.
      - minor
      - The layout fault names lvs.
-     - Not built yet: layout and its fault stand in ``signoff/pending``.
+     - ``tests/faults/c2_unit.patch``, caught by lvs in ``signoff/branch.toml``.
    * - The circuit fault that must move a model figure pointed at a noise figure the model did
        not print.
      - minor
@@ -86,9 +87,9 @@ say so and stand in ``signoff/pending``.
        schematic. If extracted wiring on g and in the op-amp cost a few dB, the schematic could
        still show the row as met.
      - serious
-     - When branch and opamp are drawn, tone simulates their extracted netlists without their
-       estimated wiring. Until then thd is met on the schematic only.
-     - Not built yet: the layout entry in ``signoff/pending`` carries this rule.
+     - branch and opamp are drawn, and every bench of ``signoff/ciesh.toml`` simulates their
+       extracted netlists, with only the routes between blocks estimated.
+     - The thd row at every corner on the extracted core (results in the README).
 
 The design moved from the plan in six ways during the first cut: a weak reset-phase switch that
 refreshes the class-AB pull-up bias, a current split of 360 uA tail and 280 uA second stage with
@@ -155,8 +156,8 @@ pole-zero pair in reset sits at 3 to 6 MHz, far below the crossover, the loop br
 correct in both phases, vref stays within 0.187 to 0.225 V, and the clock generator has a unique
 DC state with clk high.
 
-The first cut was reviewed once more, as netlists, benches and waveforms. Three of its findings
-concern the clock generator, the bias and the benches, and are covered as follows.
+The first cut was reviewed once more, as netlists, benches and waveforms. The findings on the
+drawn core and its faults are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +182,9 @@ concern the clock generator, the bias and the benches, and are covered as follow
      - serious
      - Short bias and clockgen benches, and ``make crossings``, which runs each block's shortest
        bench at six crossings and records the results, failures too.
-     - ``doc/crossings.md``. The loop and feedthrough benches of the whole S/H stand in for the
-       op-amp and branch benches until their configurations exist.
+     - ``doc/crossings.md`` (bias, clockgen, opamp_loop, branch_feedthrough, and the S/H's loop
+       and feedthrough). pm_reset misses at slow silicon, 1.0 V and 125 C with low passives
+       (52.0 deg), which is not mended yet and stands in ``signoff/pending``.
    * - The feedthrough bench started its tone 6 ns after clk falls, so it left out the 1 to 5 ns
        between the sampling instant and S1 closing, where x follows the input freely.
      - serious
@@ -190,3 +192,21 @@ concern the clock generator, the bias and the benches, and are covered as follow
        just after phi1 opens at every corner.
      - Feedthrough row: -72.8 dB, worst of 20 samples at tt. Without samples -66.4 dB at
        ss_cold and -64.0 dB at ss_hot.
+   * - Planted circuit faults in the op-amp and branch netlists reach nothing once the blocks are
+       drawn, because the benches simulate the extraction of an unchanged layout. In the
+       op-amp's own configuration LVS would fail instead, which is no catch for pm_reset.
+     - serious
+     - The layout scripts read every size from the block's netlist by instance name, and the
+       faults rebuild the layout and its extraction in their copy. The nulling resistor is 3 um
+       wide, so a tenth of its length is still drawn as the netlist says and LVS, which compares
+       no resistor bodies, passes.
+     - The nulling-resistor fault entries (``build = "make extract"``) in ``signoff/opamp.toml``
+       and ``signoff/ciesh.toml``.
+   * - The wiring subcircuit lumped in-block and between-block load on each node, so dropping
+       what the extraction carries would also drop about 0.6 pF of routes between the blocks.
+     - serious
+     - The top level keeps only the routes between blocks (g, outputs, vref, vbp, vbp_load and
+       the three clock lines), estimated again from a floorplan of the core. The in-block shares
+       are gone, because the extractions carry them.
+     - The routes subcircuit in ``circuits/ciesh.spice`` and the layout keys in
+       ``signoff/ciesh.toml``.

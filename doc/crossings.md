@@ -21,69 +21,93 @@ Simulated: Schematic of bias, clockgen, branch, opamp.
 
 | Crossing | vref_v | vbp_unit_error_pct | vbp_load_unit_error_pct | tail_p_error_pct | tail_n_error_pct | pullup_p_error_pct | pullup_n_error_pct |
 |---|---|---|---|---|---|---|---|
-| slow_cold_1v0 | 0.2139 | -0.547 | 0.05232 | -5.77 | -5.77 | 2.463 | 2.463 |
-| fast_hot_1v0_low | 0.1915 | 0.5607 | 1.007 | -0.3474 | -0.3474 | 4.867 | 4.867 |
-| fast_hot_1v0_high | 0.2296 | 0.5706 | 0.9611 | -0.7425 | -0.7425 | 4.525 | 4.525 |
-| slow_low_passives | 0.1877 | -1.204 | 0.4814 | -3.951 | -3.951 | 2.999 | 2.999 |
-| fast_high_passives | 0.2239 | 0.5101 | 0.6445 | 0.8619 | 0.8619 | 7.477 | 7.477 |
-| slow_hot_1v32 | 0.2332 | 0.7159 | 1.095 | 0.4747 | 0.4747 | 5.392 | 5.392 |
+| slow_cold_1v0 | 0.2192 | -0.5484 | 0.0527 | -6.115 | -6.115 | 2.426 | 2.426 |
+| fast_hot_1v0_low | 0.1968 | 0.5471 | 1.01 | -0.2067 | -0.2067 | 4.853 | 4.853 |
+| fast_hot_1v0_high | 0.2352 | 0.5569 | 0.9641 | -0.5643 | -0.5643 | 4.508 | 4.508 |
+| slow_low_passives | 0.1933 | -1.206 | 0.4819 | -3.85 | -3.85 | 2.976 | 2.976 |
+| fast_high_passives | 0.2288 | 0.5047 | 0.6458 | 0.8541 | 0.8541 | 7.455 | 7.455 |
+| slow_hot_1v32 | 0.2392 | 0.7136 | 1.096 | 0.5023 | 0.5023 | 5.373 | 5.373 |
 
 ## clockgen (signoff/ciesh.toml)
 
-Simulated: Schematic of bias, clockgen, branch, opamp.
+Simulated: Schematic of bias, clockgen.
 
 | Crossing | gap_phi1_phi2_ns | gap_phi1_phi2d_ns | gap_phi2d_phi1_ns | gap_min_ns |
 |---|---|---|---|---|
-| slow_cold_1v0 | 2.392 | 4.173 | 2.436 | 2.392 |
-| fast_hot_1v0_low | 1.604 | 2.861 | 1.637 | 1.604 |
-| fast_hot_1v0_high | 2.1 | 3.628 | 2.13 | 2.1 |
-| slow_low_passives | 1.882 | 3.515 | 1.931 | 1.882 |
-| fast_high_passives | 1.645 | 2.683 | 1.673 | 1.645 |
-| slow_hot_1v32 | 1.911 | 3.327 | 1.957 | 1.911 |
+| slow_cold_1v0 | 2.398 | 4.162 | 2.448 | 2.398 |
+| fast_hot_1v0_low | 1.61 | 2.857 | 1.644 | 1.61 |
+| fast_hot_1v0_high | 2.106 | 3.62 | 2.138 | 2.106 |
+| slow_low_passives | 1.891 | 3.51 | 1.941 | 1.891 |
+| fast_high_passives | 1.65 | 2.682 | 1.679 | 1.65 |
+| slow_hot_1v32 | 1.918 | 3.324 | 1.966 | 1.918 |
 
 Rows that read this bench, as signoff judged them over the crossings:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest non-overlap gap at the switch gates: phi1 falling to phi2 and to phi2d rising, phi2d falling to phi1 rising | at least 0.5 | 1.6037 | ns | fast_hot_1v0_low | 1.6037 | 2.3919 | met on the schematic |
+| smallest non-overlap gap at the switch gates: phi1 falling to phi2 and to phi2d rising, phi2d falling to phi1 rising | at least 0.5 | 1.6103 | ns | fast_hot_1v0_low | 1.6103 | 2.3976 | met on the schematic |
 
 ## opamp_loop (signoff/opamp.toml)
 
-Failed at every crossing: configuration signoff/opamp.toml is missing
+Simulated: Extracted netlists.
 
-## branch_feedthrough (signoff/branch.toml)
-
-Failed at every crossing: configuration signoff/branch.toml is missing
-
-## loop (signoff/ciesh.toml)
-
-Simulated: Schematic of bias, clockgen, branch, opamp.
-
-| Crossing | pm_reset_deg | pm_hold_deg |
-|---|---|---|
-| slow_cold_1v0 | 85.1 | 99.74 to 100.7 |
-| fast_hot_1v0_low | 76.47 | 85.93 to 86.72 |
-| fast_hot_1v0_high | 88.63 | 91.02 to 91.83 |
-| slow_low_passives | 75.92 | 86.07 to 86.97 |
-| fast_high_passives | 70.75 | 98 to 98.43 |
-| slow_hot_1v32 | 89.03 | 90.05 to 90.65 |
+| Crossing | dc_gain_028_db | dc_gain_048_db | unity_gain_mhz | dc_gain_068_db | pm_reset_deg | reset_crossover_mhz | input_cap_pf | noise_density_nv | gm1_ms | noise_factor |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_1v0 | 51.69 | 53.01 | 101.3 | 53.18 | 83.07 | 104.6 | 0.462 | 3.206 | 9.136 | 7.292 |
+| fast_hot_1v0_low | 45.95 | 47.26 | 55.36 | 46.68 | 56.09 | 51.31 | 0.43 | 4.823 | 5.197 | 5.497 |
+| fast_hot_1v0_high | 45.99 | 47.26 | 47.93 | 46.63 | 70.69 | 45.32 | 0.4427 | 4.817 | 5.013 | 5.291 |
+| slow_low_passives | 46.96 | 48.52 | 56.19 | 48.26 | 53.13 | 51.52 | 0.414 | 4.88 | 5.234 | 5.669 |
+| fast_high_passives | 51.99 | 53.68 | 111.6 | 54.92 | 82.97 | 119.9 | 0.4819 | 3.065 | 9.51 | 6.939 |
+| slow_hot_1v32 | 47.37 | 49.3 | 50.34 | 50.46 | 69.23 | 47.59 | 0.4245 | 4.741 | 5.208 | 5.323 |
 
 Rows that read this bench, as signoff judged them over the crossings:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| op-amp phase margin in the reset phase, 1 pF load | at least 55 | 70.745 | deg | fast_high_passives | 70.745 | 89.028 | met on the schematic |
-| op-amp phase margin in the hold phase, 1 pF load | at least 55 | 85.932 | deg | fast_hot_1v0_low | 85.932 | 100.65 | met on the schematic |
+| phase margin of one extracted op-amp in its unity-gain reset, loaded as in the S/H: C1 in series with R and the 100 ohm source at its input, Cf across the reset switch, C2 in its reset state, and 1 pF at its output | at least 55 | 53.127 | deg | slow_low_passives | 53.127 | 83.073 | missed |
+
+## branch_feedthrough (signoff/branch.toml)
+
+Simulated: Extracted netlists.
+
+| Crossing | c1_pf | feedthrough_db |
+|---|---|---|
+| slow_cold_1v0 | 3.301 | -67.26 |
+| fast_hot_1v0_low | 2.711 | -66.56 |
+| fast_hot_1v0_high | 3.301 | -68.13 |
+| slow_low_passives | 2.712 | -63.55 |
+| fast_high_passives | 3.301 | -81.97 |
+| slow_hot_1v32 | 3.302 | -75.18 |
+
+## loop (signoff/ciesh.toml)
+
+Simulated: Schematic of bias, clockgen.
+
+| Crossing | pm_reset_deg | pm_hold_deg |
+|---|---|---|
+| slow_cold_1v0 | 80.7 | 88.97 to 90.97 |
+| fast_hot_1v0_low | 55.05 | 73.05 to 74.32 |
+| fast_hot_1v0_high | 68.59 | 78.41 to 79.79 |
+| slow_low_passives | 52.03 | 70.97 to 72.88 |
+| fast_high_passives | 80.94 | 89.88 to 90.91 |
+| slow_hot_1v32 | 67.23 | 76.62 to 77.95 |
+
+Rows that read this bench, as signoff judged them over the crossings:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| op-amp phase margin in the reset phase, 1 pF load | at least 55 | 52.03 | deg | slow_low_passives | 52.03 | 80.939 | missed on the schematic |
+| op-amp phase margin in the hold phase, 1 pF load | at least 55 | 70.971 | deg | slow_low_passives | 70.971 | 90.97 | met on the schematic |
 
 ## feedthrough (signoff/ciesh.toml)
 
-Simulated: Schematic of bias, clockgen, branch, opamp.
+Simulated: Schematic of bias, clockgen.
 
 | Crossing | feedthrough_db |
 |---|---|
-| slow_cold_1v0 | -66.36 |
-| fast_hot_1v0_low | -66.03 |
-| fast_hot_1v0_high | -66.2 |
-| slow_low_passives | -63.94 |
-| fast_high_passives | -76.56 |
-| slow_hot_1v32 | -71.64 |
+| slow_cold_1v0 | -66.87 |
+| fast_hot_1v0_low | -66.33 |
+| fast_hot_1v0_high | -67.78 |
+| slow_low_passives | -62.12 |
+| fast_high_passives | -80.71 |
+| slow_hot_1v32 | -70.87 |

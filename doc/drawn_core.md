@@ -35,25 +35,25 @@ The four pull-up bias resistors form one rppd meander beside the NMOS row, each 
 
 ## Sign-off of the drawn blocks
 
-Each block has its own configuration of kind analog, with one row on the block alone, simulated on Magic's capacitance-only extraction. `signoff run signoff/branch.toml` ends SIGNOFF PASS. `signoff run signoff/opamp.toml` ends SIGNOFF PASS as well.
+Each block has its own configuration of kind analog, with one row on the block alone. Its benches simulate signoff's capacitance-only Magic extraction with the parallel fingers merged into one device each (`make extract`, layout/parallel.py), which signoff checks against the schematic and Magic's capacitance through the `extracted` key. In the whole .ci/run from a fresh clone recorded in the README, `signoff run signoff/branch.toml` and `signoff run signoff/opamp.toml` both end SIGNOFF PASS.
 
-| Block | Area (um2) | Extracted wiring (fF) | Row | Worst, extracted | Worst, schematic |
-|---|---|---|---|---|---|
-| branch | 42 553 | 1 529 | feedthrough at most -50 dB, 20 samples at tt (branch_feedthrough) | -74.6 dB | -75.0 dB |
-| opamp | 45 561 | 972 | pm_reset at least 55 deg, every corner (opamp_loop) | 55.4 deg at ff_hot | 57.5 deg at ff_hot |
+| Block | Area (um2) | Extracted wiring (fF) | Row | Worst, extracted (CI run) |
+|---|---|---|---|---|
+| branch | 42 553 | 1 529 | feedthrough at most -50 dB, 20 samples at tt (branch_feedthrough) | -74.5 dB |
+| opamp | 45 561 | 972 | pm_reset at least 55 deg, every corner (opamp_loop) | 57.0 deg at ff_hot |
 
-Phase margin in reset (opamp_loop), in degrees:
+Phase margin in reset (opamp_loop), in degrees. The extracted row is from the CI run, with the 3 um wide nulling resistor. The schematic row is from `signoff sim ... --schematic` on the earlier 2 um wide resistor of the same 500 ohm.
 
 | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| extracted | 72.1 | 80.7 | 66.0 | 73.2 | 55.4 |
+| extracted | 74.2 | 83.1 | 68.0 | 75.4 | 57.0 |
 | schematic | 74.8 | 84.0 | 68.3 | 76.1 | 57.5 |
 
-The schematic row comes from `signoff sim` of the same configuration with `--schematic`. The layout costs 2.1 deg at ff_hot and up to 3.3 deg at ss_cold, and leaves the row 0.4 deg to spare. On the first sizing of this topology (Cc of four 31.6 um units), taking the wiring capacitance off one net at a time at ff_hot gave back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load.
+Before the fingers were merged and the resistor widened, the unmerged extraction cost 2.1 deg at ff_hot (55.4 deg) and up to 3.3 deg at ss_cold. On the first sizing of this topology (Cc of four 31.6 um units), taking the wiring capacitance off one net at a time at ff_hot gave back about 1 deg each for first, diode and gate_load, and about 0.5 deg each for tail and out. Most of it is the coupling between the drain and source stripes of the wide input pair and the bottom plates of the coupling capacitors, which the netlist puts on gate_load.
 
 The largest couplings in the extracted branch are 105 fF between gp and gn and 69 fF between gn and the p-side C2 top node, where the TopMetal2 tracks of the two halves run side by side over the array. In phi2 both act as capacitance between the two virtual grounds.
 
-Extracted wiring capacitance on the ports, with every coupling summed (fF). The wiring subcircuit of the top level estimates 60 fF on each x node, 40 fF on each virtual ground and 40 fF on each output, for in-block and between-block wiring together.
+Extracted wiring capacitance on the ports, with every coupling summed (fF). The first cut's wiring subcircuit estimated 60 fF on each x node, 40 fF on each virtual ground and 40 fF on each output for in-block and between-block wiring together. The top level now keeps only the routes between the blocks (25 fF on each g and output, 50 fF on vref, 45 fF on vbp and vbp_load, 90 fF on phi1 and phi2, 45 fF on phi2d), and every bench of signoff/ciesh.toml simulates the two extractions, with their parallel fingers merged by `make extract`.
 
 | Block | x (p, n) | g or inn | out (p, n) | vref | phi1, phi2, phi2d | vbp, vbp_load |
 |---|---|---|---|---|---|---|
@@ -69,6 +69,6 @@ The 20 samples spread by only 0.2 dB, because the kit's cap_cmim mismatch scales
 | Fault | Configuration | Caught by | Result |
 |---|---|---|---|
 | tests/faults/c2_unit.patch: the layout script skips one unit of the p-side C2 | signoff/branch.toml | lvs | caught (C2P area 1739 against 1987 um2) |
-| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml | spec:pm_reset | caught (1.8 to 6.4 deg at the five corners) |
+| tests/faults/nulling_resistor.patch: the nulling resistor at a tenth of its length in the netlist | signoff/opamp.toml and signoff/ciesh.toml | spec:pm_reset | caught (-4.1 to -1.6 deg in opamp_loop, -4.3 to -1.5 deg in the S/H's loop bench, at the five corners) |
 
-A tenth of the nulling resistor's length (0.36 um) is below rppd's minimum of 0.5 um, and the PCell draws 0.5 um, so the faulted extraction carries a resistor of 0.5 um, about a seventh of the correct 3.6 um. Note that the match in `signoff extract` compares resistor length: it rejected the faulted copy of the first sizing (L = 0.33 um in the netlist against 0.5 um drawn), so such a copy fails lvs as well as pm_reset.
+The fault rebuilds the layout and its extraction in its copy (`build = "make extract"`). The nulling resistor is 3 um wide and 5.52 um long, so a tenth of its length (0.552 um) is above rppd's 0.5 um minimum and is drawn as the netlist says. The match in `signoff extract` compares resistor length: with the earlier 2 um wide resistor the PCell drew 0.5 um against 0.36 um in the faulted netlist, and that copy would have failed lvs as well as pm_reset.

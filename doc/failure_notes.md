@@ -195,3 +195,26 @@ The driver went from 80u to 40u, so that first idles higher and has room to swin
 Power 1.92 mW at tt, feedthrough -74.4 dB (20 samples), offset within 3.3 mV (30 samples), and SINAD at least 72.2 dB (tone) and 69.3 dB (tone35), both at ss_hot, where attempt 2 gave 82 and 77 dB. The stretch row at 20 MS/s fell from -84.4 dBc on the first cut to -61.3 dBc at tt (tone20), still within its -60 dBc, because a 23 ns hold leaves little time for the slower large-signal step of the larger Cc. Every row is met and this is the design kept, but the noise at ff_hot is 192.4 uV, not the 185 uV aimed at. Cc beyond 8 pF, a larger output capacitor or a weaker second stage each traded the last few microvolts for a missed settling or a pm_reset near 55 deg. The rest of the gap is the first stage's share in the hold phase, which only more Cc with a matching pair gm (tail current) can lower within this topology, and the leakage shot noise that the static estimate integrates from 10 kHz although the island is reset every 100 ns.
 
 The nulling resistor at a tenth of its length (attempt 3's sizes otherwise, schematic) gives pm_reset -1.3 deg in opamp_loop and -1.4 deg in the loop bench at tt, and between -2.1 and 1.6 deg in both at every corner, so the planted fault of the drawn op-amp is caught by pm_reset in both configurations. It first made opamp_loop fail in its slew transient instead (timestep too small at the first steps, which voids the whole run), and a 1 Gohm resistor across the bench's 1 MH DC-path inductor mended that without moving any figure of the clean op-amp.
+
+## Whole S/H on the drawn core
+
+### Extracted netlists ran eight times slower
+
+The tone bench at tt took 5.8 CPU minutes on the extracted branch and op-amps against 43 s on the schematics. Magic writes each finger as a device of its own, so one op-amp came back as 220 transistors. `make extract` now merges parallel fingers with the same nets, model and length into one device (layout/parallel.py, with summed width, finger count and junction areas, as LVS does) and the configurations simulate that netlist through `extracted`, which signoff checks against the schematic and Magic's capacitance. The same tone took 1.75 CPU minutes (-99.1 against -96.9 dBc, both far below the limit).
+
+### Nulling resistor against settling on the drawn core
+
+On the extracted core pm_reset at ff_hot fell to 55.9 deg with the 500 ohm nulling resistor (loop bench, `signoff sim`, extracted), so we swept the resistor (loop and step benches, extracted, every corner but ff_cold):
+
+| Nulling resistor | pm_reset at ff_hot | settle_error_pct at ss_hot | at ss_cold | at ff_hot |
+|---|---|---|---|---|
+| 500 ohm | 55.9 deg | 0.029 % | 0.032 % | 0.056 % |
+| 520 ohm | 58.1 deg | 0.118 % | 0.048 % | 0.026 % |
+| 540 ohm | 60.1 deg | 0.205 % | 0.066 % | 0.010 % |
+| 600 ohm | 65.9 deg | 0.475 % | 0.133 % | 0.110 % |
+
+A larger resistor moves the left-half-plane zero below the second pole, and the pole-zero doublet that this leaves settles too slowly at ss_hot. Only 500 ohm meets both rows, so it is kept, with 0.9 deg of margin on pm_reset at ff_hot. The resistor is now 3 um wide (l = 5.52 um), so that a tenth of its length is still above rppd's minimum and the planted fault is drawn exactly as its netlist says.
+
+### Phase margin at the low-passives crossing
+
+`make crossings` on the extracted core found pm_reset at 52.0 deg (loop bench of the S/H) and 53.1 deg (opamp_loop) at slow silicon, 1.0 V and 125 C with low-valued passives, against 55 deg. Fast and hot at 1.0 V with low passives gave 55.1 and 56.1 deg. With the passives low, Cc and the nulling resistor are both about 10 % low, so the crossover rises while the zero falls back towards the second pole. The sweep above shows that a larger nulling resistor buys the margin but breaks the settling at ss_hot, and the output capacitor that sets the second pole also holds the noise row, which has 3 uV of margin at ff_hot. This is not mended yet and stands in the pending list.
