@@ -53,9 +53,9 @@ check: test extract
 		signoff run $$config || exit 1; \
 	done
 
-sim:
+sim: extract
 	signoff sim signoff/ciesh.toml tone --corner tt
-	$(PYTHON) -m measure.plot_spectrum $(SIM_DIR)/held.rec doc/tone_spectrum.png "tone at tt, schematic"
+	$(PYTHON) -m measure.plot_spectrum $(SIM_DIR)/held.rec doc/tone_spectrum.png "tone at tt, extracted core"
 
 stimulus:
 	$(PYTHON) benches/make_step.py

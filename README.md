@@ -57,6 +57,8 @@ More figures from the same run (extracted core):
 
 The noise and pm_reset rows are met with little margin at ff_hot. The split of the noise, the three attempts on the reworked op-amp and the sweep of the nulling resistor against settling on the drawn core are in doc/failure_notes.md. The noise estimate integrates the leakage shot noise of the open virtual ground in hold from 10 kHz, although the island is reset every 100 ns, so it overstates that share (about 50 uV at ff_hot on the schematic).
 
+The two spectra below are plotted by measure/plot_spectrum.py from the held samples of the tone bench in the CI run of this table (extracted core).
+
 ![Spectrum of the held samples at tt](doc/tone_spectrum.png)
 
 ![Spectrum of the held samples at ss_hot](doc/tone_spectrum_ss_hot.png)
