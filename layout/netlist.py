@@ -12,6 +12,17 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def logical_lines(text):
+    """SPICE lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def lines(path):
     joined = []
     for raw in open(path).read().splitlines():

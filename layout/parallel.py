@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+from layout.netlist import logical_lines
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -30,16 +32,6 @@ def value(text):
     if match is None:
         raise NetlistError(f"not a number: {text!r}")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def parameters(words, line):

@@ -25,6 +25,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from layout.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 
 HOLD_OUTPUT = 0.48
@@ -96,17 +98,6 @@ def spiceinit(header):
     # the benches include each other by paths from the project's root
     lines += compiled + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     return "\n".join(lines) + "\n"
-
-
-def logical_lines(text):
-    """SPICE lines with their continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def cut_islands(text, cell, islands):
