@@ -26,12 +26,12 @@ import sys
 from pathlib import Path
 
 from layout.netlist import logical_lines
+from layout.parallel import MOS_MODELS
 
 ROOT = Path(__file__).resolve().parents[1]
 
 HOLD_OUTPUT = 0.48
 BAND = "dec 20 10k 10G"
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # virtual-ground islands, by cell: the integrator's net and the island's nets
 # In phi2 gp joins top_p (the p-side C2), and the op-amp's rst and inn ports are gp.
@@ -148,8 +148,9 @@ def run_deck(text, name, folder, pattern):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, timeout=600)
     values = {}
+    printed = log.read_text()
     for key in pattern:
-        found = re.findall(rf"^{key} (\S+)$", log.read_text(), re.MULTILINE)
+        found = re.findall(rf"^{key} (\S+)$", printed, re.MULTILINE)
         if result.returncode != 0 or len(found) != 1:
             raise RuntimeError(f"{name} failed, see {log}")
         value = float(found[0])
