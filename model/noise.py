@@ -27,8 +27,7 @@ from pathlib import Path
 
 from layout.netlist import logical_lines
 from layout.parallel import MOS_MODELS
-
-ROOT = Path(__file__).resolve().parents[1]
+from model.spice import ROOT, spiceinit
 
 HOLD_OUTPUT = 0.48
 BAND = "dec 20 10k 10G"
@@ -84,20 +83,6 @@ noise v(outp,outn) vinp {band}
 let total = onoise_total
 echo "noise_total hold $&total"
 """
-
-
-def spiceinit(header):
-    models = re.search(r"^\.lib\s+(\S+)/models/cornerMOSlv\.lib", header.read_text(), re.MULTILINE)
-    if models is None:
-        raise RuntimeError(f"{header}: no MOS corner library line")
-    osdi = Path(models.group(1)) / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    compiled = [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    if not compiled:
-        raise RuntimeError(f"{osdi}: no compiled models")
-    # the benches include each other by paths from the project's root
-    lines += compiled + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
-    return "\n".join(lines) + "\n"
 
 
 def cut_islands(text, cell, islands):
