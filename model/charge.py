@@ -1,0 +1,247 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.spectrum import tone_figures
+
+# TONE BENCH
+# as in the tone bench: clk falls at START + (WARMUP + n + 1) PERIOD - PERIOD/2 to begin hold n
+PERIOD = 100e-9
+START = 50e-9
+WARMUP = 4
+CYCLES = 15
+COUNT = 32
+AMPLITUDE = 0.2
+COMMON_MODE = 0.3
+READ_BEFORE = 0.5e-9
+VREF = 0.2
+
+TERMS = ("gain", "settling", "switch", "tracking")
+TRACKING_STEP = 0.05e-9
+
+
+# OP-AMP AND CLOCK PARAMETERS
+# These stand for the classes of model.opamp_params until that module is joined, and are then
+# replaced by an import of the same names.
+
+@dataclass(frozen=True)
+class OpampParams:
+    settled_vout: tuple
+    settled_vd: tuple
+    end_vout: tuple
+    end_vd: tuple
+    dc_gain_db: dict
+    unity_gain_mhz: float
+    reset_crossover_mhz: float
+    input_cap_pf: float
+    noise_density_nv: float
+    gm1_ms: float
+    noise_factor: float
+    slew_rise_v_us: float
+    slew_fall_v_us: float
+    cc_pf: float
+
+
+@dataclass(frozen=True)
+class ClockParams:
+    sample_delay_ns: float
+    transfer_delay_ns: float
+    settle_ns: float
+    gaps_ns: dict
+
+
+# EQUATION (1)
+
+def held_output(sampled, transfer, transfer_other, c1, c2, cf, k, k_other=None, vref=VREF, offset=0.0):
+    """One side's held output from its sampled input and the transfer-phase inputs of both sides."""
+    k_other = k if k_other is None else k_other
+    return vref + (c1 / cf) * sampled - (c1 * k * transfer + c2 * k_other * transfer_other) / cf \
+        + (1 + c2 / cf) * offset
+
+
+def held_differential(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n=None, vref=VREF):
+    k_n = k_p if k_n is None else k_n
+    outp = held_output(sampled_p, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
+    outn = held_output(sampled_n, transfer_n, transfer_p, c1, c2, cf, k_n, k_p, vref)
+    return outp - outn
+
+
+def divider(r, ron, source=0.0):
+    """k, the share of the source voltage left at x while S1 is on."""
+    return ron / (source + r + ron)
+
+
+def fit(levels, values, order):
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.size != values.size or levels.size <= order:
+        raise ValueError(f"{levels.size} levels and {values.size} values are too few for order {order}")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise ValueError("levels or values are not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels must rise")
+    return np.polynomial.Polynomial.fit(levels, values, order)
+
+
+def divider_at(branch, level):
+    """k at a source level, with S1's Ron taken at the level of x that it sets."""
+    resistance = fit(branch.r_levels, branch.r_ohm, 2)
+    on_resistance = fit(branch.s1_levels, branch.s1_ron_ohm, 2)
+    level = np.asarray(level, dtype=float)
+    k = divider(resistance(level), on_resistance(0.0), branch.source_ohm)
+    for _ in range(20):
+        k = divider(resistance(level), on_resistance(k * level), branch.source_ohm)
+    return k
+
+
+# FEEDTHROUGH
+
+def feedthrough_db(k, c1, c2, cf):
+    """Differential transfer-phase gain k (C1 - C2)/Cf, in dB."""
+    gain = abs(k * (c1 - c2) / cf)
+    return 20 * np.log10(gain) if gain > 0 else -np.inf
+
+
+def ft_model_db(branch, level=COMMON_MODE):
+    return feedthrough_db(float(divider_at(branch, level)), branch.c1_pf, branch.c2_pf, branch.cf_pf)
+
+
+def ft_no_c2_db(branch, level=COMMON_MODE):
+    return feedthrough_db(float(divider_at(branch, level)), branch.c1_pf, 0.0, branch.cf_pf)
+
+
+# FINITE GAIN
+
+def feedback_factor(branch, opamp):
+    return branch.cf_pf / (branch.c1_pf + branch.c2_pf + branch.cf_pf + opamp.input_cap_pf)
+
+
+def input_error(opamp, order=3):
+    """vd(vout), the op-amp input that a settled hold needs at each output level."""
+    return fit(opamp.settled_vout, opamp.settled_vd, order)
+
+
+def with_gain(ideal, vd, beta):
+    """Output where the virtual ground sits vd(out) below vref, which moves the output by vd/beta."""
+    out = np.asarray(ideal, dtype=float)
+    for _ in range(30):
+        out = ideal - vd(out) / beta
+    return out
+
+
+# SETTLING
+
+def time_constant(beta, unity_gain_hz):
+    return 1 / (2 * np.pi * beta * unity_gain_hz)
+
+
+def settling_error(step, tau, slew_rise, slew_fall, time):
+    """What a step still lacks after `time`: slewing until within SR tau of its end, then one pole."""
+    step = np.asarray(step, dtype=float)
+    size = np.abs(step)
+    rate = np.where(step > 0, slew_rise, slew_fall)
+    linear = rate * tau
+    slewing = np.maximum(size - linear, 0) / rate
+    left = np.where(size > linear, linear, size) * np.exp(-np.maximum(time - slewing, 0) / tau)
+    # still slewing at the read instant
+    left = np.where(slewing > time, size - rate * time, left)
+    return np.sign(step) * left
+
+
+# TRACKING
+
+def tracked(source, begin, end, x, branch, step=TRACKING_STEP):
+    """x at `end`, charged from `source(t)` through R and the source resistance onto C1 + Cx(x)."""
+    resistance = fit(branch.r_levels, branch.r_ohm, 2)
+    junction = fit(branch.cx_levels, np.asarray(branch.cx_pf) * 1e-12, 2)
+    c1 = branch.c1_pf * 1e-12
+
+    def slope(t, x):
+        level = source(t)
+        return (level - x) / ((branch.source_ohm + resistance(level)) * (c1 + junction(x)))
+
+    begin = np.asarray(begin, dtype=float)
+    span = np.asarray(end, dtype=float) - begin
+    count = int(np.ceil(np.max(span) / step))
+    h = span / count
+    t = begin
+    x = np.asarray(x, dtype=float)
+    for _ in range(count):
+        k1 = slope(t, x)
+        k2 = slope(t + h / 2, x + h * k1 / 2)
+        k3 = slope(t + h / 2, x + h * k2 / 2)
+        k4 = slope(t + h, x + h * k3)
+        x = x + h * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+        t = t + h
+    return x
+
+
+# HELD SAMPLES
+
+def tone(time, sign=1):
+    frequency = CYCLES / COUNT / PERIOD
+    return COMMON_MODE + sign * AMPLITUDE * np.sin(2 * np.pi * frequency * time)
+
+
+def held_samples(branch, opamp, clock, terms=(), vref=VREF):
+    """The tone bench's held differential samples, with the named error terms switched on."""
+    unknown = set(terms) - set(TERMS)
+    if unknown:
+        raise ValueError(f"unknown terms: {', '.join(sorted(unknown))}")
+
+    holds = START + (WARMUP + np.arange(COUNT) + 1) * PERIOD - PERIOD / 2
+    sampling = holds + clock.sample_delay_ns * 1e-9
+    reading = holds + PERIOD / 2 - READ_BEFORE
+    c1, c2, cf = branch.c1_pf, branch.c2_pf, branch.cf_pf
+
+    # transfer-phase divider
+    transfer_p, transfer_n = tone(reading), tone(reading, -1)
+    if "switch" in terms:
+        k_p, k_n = divider_at(branch, transfer_p), divider_at(branch, transfer_n)
+    else:
+        k_p = k_n = divider_at(branch, COMMON_MODE)
+
+    # sampled inputs
+    # Tracking starts as clk rises, from the level that S1 left at x.
+    if "tracking" in terms:
+        begin = holds - PERIOD / 2
+        sampled_p = tracked(tone, begin, sampling, divider_at(branch, tone(begin)) * tone(begin), branch)
+        sampled_n = tracked(lambda t: tone(t, -1), begin, sampling,
+                            divider_at(branch, tone(begin, -1)) * tone(begin, -1), branch)
+    else:
+        sampled_p, sampled_n = tone(sampling), tone(sampling, -1)
+
+    outp = held_output(sampled_p, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
+    outn = held_output(sampled_n, transfer_n, transfer_p, c1, c2, cf, k_n, k_p, vref)
+
+    beta = feedback_factor(branch, opamp)
+    if "gain" in terms:
+        vd = input_error(opamp)
+        outp, outn = with_gain(outp, vd, beta), with_gain(outn, vd, beta)
+
+    # Each output restarts from the reset level, vref, every hold.
+    if "settling" in terms:
+        tau = time_constant(beta, opamp.unity_gain_mhz * 1e6)
+        rates = opamp.slew_rise_v_us * 1e6, opamp.slew_fall_v_us * 1e6
+        time = clock.settle_ns * 1e-9
+        outp = outp - settling_error(outp - vref, tau, *rates, time)
+        outn = outn - settling_error(outn - vref, tau, *rates, time)
+
+    return outp - outn
+
+
+def term_figures(branch, opamp, clock, vref=VREF):
+    """THD of the ideal samples, of each term alone and of all terms together, in dBc."""
+    cases = {"ideal": ()}
+    cases.update({term: (term,) for term in TERMS})
+    cases["all"] = TERMS
+    return {name: tone_figures(held_samples(branch, opamp, clock, terms, vref), CYCLES, 2 * AMPLITUDE)["thd_dbc"]
+            for name, terms in cases.items()}
+
+
+def hd3_phase_deg(samples, cycles):
+    """Phase of the third harmonic against that of the cube of the fundamental, 0 to 360 degrees."""
+    record = np.asarray(samples, dtype=float)
+    spectrum = np.fft.fft(record)
+    third = spectrum[(3 * int(cycles)) % record.size]
+    return float(np.degrees(np.angle(third) - 3 * np.angle(spectrum[int(cycles)])) % 360)

@@ -1,0 +1,184 @@
+import numpy as np
+import pytest
+
+from measure.spectrum import tone_figures, tone_gain_db
+from model import charge
+from model.branch_params import BranchParams
+
+FLAT = (0.05, 0.3, 0.55)
+
+
+def interfaces():
+    from model.charge import ClockParams, OpampParams
+    return OpampParams, ClockParams
+
+
+def branch(c1=3.0, c2=3.0, cf=3.0, ron=(25.0, 25.0, 25.0), cx=(0.2, 0.2, 0.2)):
+    return BranchParams(c1_pf=c1, c2_pf=c2, cf_pf=cf, r_levels=FLAT, r_ohm=(1500.0,) * 3,
+                        s1_levels=(0.0, 0.01, 0.02), s1_ron_ohm=ron, cx_levels=FLAT, cx_pf=cx)
+
+
+def opamp(vd=lambda vout: 0 * vout, slew=60.0, unity_gain_mhz=74.3):
+    OpampParams, _ = interfaces()
+    levels = np.linspace(0.25, 0.75, 10)
+    return OpampParams(settled_vout=tuple(levels), settled_vd=tuple(vd(levels)), end_vout=tuple(levels),
+                       end_vd=tuple(vd(levels)), dc_gain_db={0.28: 50.2, 0.48: 51.7, 0.68: 52.7},
+                       unity_gain_mhz=unity_gain_mhz, reset_crossover_mhz=200.0, input_cap_pf=0.446,
+                       noise_density_nv=4.4, gm1_ms=3.3, noise_factor=3.9, slew_rise_v_us=slew,
+                       slew_fall_v_us=slew, cc_pf=2.85)
+
+
+def clock():
+    _, ClockParams = interfaces()
+    return ClockParams(sample_delay_ns=0.5, transfer_delay_ns=3.3, settle_ns=45.0,
+                       gaps_ns={"phi1_phi2": 1.7, "phi1_phi2d": 2.9, "phi2d_phi1": 1.6})
+
+
+def apart(angle, other):
+    return abs((angle - other + 180) % 360 - 180)
+
+
+def thd(samples):
+    return tone_figures(samples, charge.CYCLES, 2 * charge.AMPLITUDE)["thd_dbc"]
+
+
+# EQUATION (1)
+
+def transfer_only(c2):
+    phase = 2 * np.pi * 6 / 13 * np.arange(13)
+    transfer = charge.AMPLITUDE * np.sin(phase)
+    k = charge.divider(1500.0, 25.0)
+    held = charge.held_differential(0.3, 0.3, 0.3 + transfer, 0.3 - transfer, 3.0, c2, 3.0, k)
+    return held, k
+
+
+def test_matched_c2_cancels_the_transfer_phase_term():
+    held, _ = transfer_only(3.0)
+    assert np.max(np.abs(held)) < 1e-15
+
+
+def test_feedthrough_without_c2_is_k():
+    held, k = transfer_only(0.0)
+    assert tone_gain_db(held, 6, 2 * charge.AMPLITUDE) == pytest.approx(20 * np.log10(k), abs=0.5)
+    level = charge.divider(1500.0, 25.0, 100.0)
+    assert charge.ft_no_c2_db(branch()) == pytest.approx(20 * np.log10(level), abs=0.01)
+
+
+@pytest.mark.parametrize("c1, c2", [(3.0, 2.97), (2.97, 3.0)])
+def test_feedthrough_follows_the_capacitor_difference(c1, c2):
+    expected = 20 * np.log10(charge.divider(1500.0, 25.0, 100.0) * 0.03 / 3.0)
+    assert charge.ft_model_db(branch(c1=c1, c2=c2)) == pytest.approx(expected, abs=0.01)
+    assert charge.ft_model_db(branch()) == -np.inf
+
+
+def test_held_output_signs():
+    # sampled input up, own and opposite transfer-phase inputs down, offset doubled by C2
+    assert charge.held_output(0.1, 0.0, 0.0, 3.0, 3.0, 3.0, 0.03, vref=0.2) == pytest.approx(0.3)
+    assert charge.held_output(0.0, 1.0, 0.0, 3.0, 1.5, 3.0, 0.03, vref=0.0) == pytest.approx(-0.03)
+    assert charge.held_output(0.0, 0.0, 1.0, 3.0, 1.5, 3.0, 0.03, vref=0.0) == pytest.approx(-0.015)
+    assert charge.held_output(0.0, 0.0, 0.0, 3.0, 1.5, 3.0, 0.03, vref=0.0, offset=0.001) == pytest.approx(0.0015)
+
+
+# FINITE GAIN
+
+@pytest.mark.parametrize("a3, phase", [(3e-3, 180.0), (-3e-3, 0.0)])
+def test_cubic_transfer_gives_its_hd3(a3, phase):
+    parts = branch()
+    center = float(charge.held_output(0.3, 0.3, 0.3, 3.0, 3.0, 3.0, charge.divider_at(parts, 0.3)))
+    a1 = 1e-3
+    amplifier = opamp(lambda vout: a1 * (vout - center) + a3 * (vout - center) ** 3)
+    beta = charge.feedback_factor(parts, amplifier)
+    samples = charge.held_samples(parts, amplifier, clock(), ("gain",))
+
+    # a3 A^3/4 at the op-amp input, referred to the output by 1/beta
+    amplitude = charge.AMPLITUDE
+    expected = 20 * np.log10(abs(a3) * amplitude ** 2 / 4 / beta / (1 + a1 / beta))
+    assert thd(samples) == pytest.approx(expected, abs=0.5)
+    assert apart(charge.hd3_phase_deg(samples, charge.CYCLES), phase) < 5
+
+
+def test_linear_transfer_gives_no_hd3():
+    samples = charge.held_samples(branch(), opamp(lambda vout: 2e-3 * vout + 1e-3), clock(), ("gain",))
+    assert thd(samples) < -200
+    assert tone_gain_db(samples, charge.CYCLES, 2 * charge.AMPLITUDE) < -0.01
+
+
+def test_hd3_phase_of_a_cube():
+    phase = 2 * np.pi * charge.CYCLES / charge.COUNT * np.arange(charge.COUNT) + 0.7
+    assert apart(charge.hd3_phase_deg(np.sin(phase) + 0.01 * np.sin(phase) ** 3, charge.CYCLES), 0) < 1e-6
+    assert apart(charge.hd3_phase_deg(np.sin(phase) - 0.01 * np.sin(phase) ** 3, charge.CYCLES), 180) < 1e-6
+
+
+# SETTLING
+
+def test_slew_free_step_settles_exponentially():
+    steps = np.array([0.1, 0.3, -0.2])
+    error = charge.settling_error(steps, 5e-9, 1e12, 1e12, 30e-9)
+    assert error == pytest.approx(steps * np.exp(-6))
+
+
+@pytest.mark.parametrize("rise, fall", [(1e8, 2e8), (2e8, 1e8)])
+def test_slewing_step_uses_its_edge(rise, fall):
+    # 1 V with tau 5 ns: at 100 V/us 5 ns of slewing, then 25 ns of decay from 0.5 V; at 200 V/us
+    # it is within SR tau from the start
+    error = charge.settling_error(np.array([1.0, -1.0]), 5e-9, rise, fall, 30e-9)
+    slow, fast = 0.5 * np.exp(-5), np.exp(-6)
+    expected = [slow, -fast] if rise < fall else [fast, -slow]
+    assert error == pytest.approx(expected)
+
+
+def test_step_still_slewing_at_the_read_instant():
+    assert charge.settling_error(np.array([1.0]), 5e-9, 1e7, 1e7, 30e-9) == pytest.approx([0.7])
+
+
+def test_settling_distorts_only_when_slewing():
+    fast = charge.held_samples(branch(), opamp(slew=1e6), clock(), ("settling",))
+    slow = charge.held_samples(branch(), opamp(slew=20.0), clock(), ("settling",))
+    assert thd(fast) < -200
+    assert tone_gain_db(fast, charge.CYCLES, 2 * charge.AMPLITUDE) < -0.005
+    assert thd(slow) > -120
+
+
+# SWITCH AND TRACKING
+
+def test_switch_term_shows_only_with_unequal_c1_and_c2():
+    rising = (25.0, 26.0, 27.5)
+    matched = charge.held_samples(branch(ron=rising), opamp(), clock(), ("switch",))
+    unequal = charge.held_samples(branch(c2=2.7, ron=rising), opamp(), clock(), ("switch",))
+    flat = charge.held_samples(branch(c2=2.7), opamp(), clock(), ("switch",))
+    assert thd(matched) < -200
+    assert thd(flat) < -200
+    assert thd(unequal) > -150
+
+
+def test_tracking_charges_one_pole():
+    # 1 V step onto C1 + Cx = 3.2 pF through 1.6 kohm, read after one time constant
+    tau = 1600 * 3.2e-12
+    x = charge.tracked(lambda t: np.ones_like(t), np.array([0.0, 1e-9]), np.array([tau, 1e-9 + 2 * tau]),
+                       np.zeros(2), branch())
+    assert x == pytest.approx([1 - np.exp(-1), 1 - np.exp(-2)], rel=1e-6)
+
+
+def test_tracking_distorts_with_level_dependent_cx():
+    flat = charge.held_samples(branch(), opamp(), clock(), ("tracking",))
+    falling = charge.held_samples(branch(cx=(0.3, 0.2, 0.15)), opamp(), clock(), ("tracking",))
+    assert thd(flat) < -200
+    assert -150 < thd(falling) < -60
+
+
+# INPUTS
+
+def test_unknown_term_fails():
+    with pytest.raises(ValueError):
+        charge.held_samples(branch(), opamp(), clock(), ("gain", "droop"))
+
+
+@pytest.mark.parametrize("levels, values", [
+    ((0.1, 0.2), (1.0, 2.0)),
+    ((0.1, 0.3, 0.2, 0.4), (1.0, 2.0, 3.0, 4.0)),
+    ((0.1, 0.2, 0.3, 0.4), (1.0, np.nan, 3.0, 4.0)),
+    ((0.1, 0.2, 0.3, 0.4), (1.0, 2.0, 3.0)),
+])
+def test_bad_tables_fail(levels, values):
+    with pytest.raises(ValueError):
+        charge.fit(levels, values, 2)
