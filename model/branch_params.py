@@ -1,4 +1,3 @@
-import math
 import sys
 from collections import Counter
 from dataclasses import dataclass

@@ -59,11 +59,10 @@ def held_output(sampled, transfer, transfer_other, c1, c2, cf, k, k_other=None, 
         + (1 + c2 / cf) * offset
 
 
-def held_differential(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n=None, vref=VREF):
+def held_sides(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n=None, vref=VREF):
     k_n = k_p if k_n is None else k_n
-    outp = held_output(sampled_p, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
-    outn = held_output(sampled_n, transfer_n, transfer_p, c1, c2, cf, k_n, k_p, vref)
-    return outp - outn
+    return (held_output(sampled_p, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref),
+            held_output(sampled_n, transfer_n, transfer_p, c1, c2, cf, k_n, k_p, vref))
 
 
 def divider(r, ron, source=0.0):
@@ -211,8 +210,7 @@ def held_samples(branch, opamp, clock, terms=(), vref=VREF):
     else:
         sampled_p, sampled_n = tone(sampling), tone(sampling, -1)
 
-    outp = held_output(sampled_p, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
-    outn = held_output(sampled_n, transfer_n, transfer_p, c1, c2, cf, k_n, k_p, vref)
+    outp, outn = held_sides(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
 
     beta = feedback_factor(branch, opamp)
     if "gain" in terms:

@@ -48,8 +48,8 @@ def transfer_only(c2):
     phase = 2 * np.pi * 6 / 13 * np.arange(13)
     transfer = charge.AMPLITUDE * np.sin(phase)
     k = charge.divider(1500.0, 25.0)
-    held = charge.held_differential(0.3, 0.3, 0.3 + transfer, 0.3 - transfer, 3.0, c2, 3.0, k)
-    return held, k
+    outp, outn = charge.held_sides(0.3, 0.3, 0.3 + transfer, 0.3 - transfer, 3.0, c2, 3.0, k)
+    return outp - outn, k
 
 
 def test_matched_c2_cancels_the_transfer_phase_term():
