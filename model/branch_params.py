@@ -2,12 +2,15 @@ import sys
 from collections import Counter
 from dataclasses import dataclass
 
-from layout.netlist import lines, number, read
+from layout.netlist import read
+from model.capacitors import mim_capacitance, subcircuit_capacitors
 from model.spice import SimulationError, environment, figures, prepare, run
 
 REFERENCE = 0.2
 COMMON_MODE = 0.3
 FREQUENCY = 10e6
+# the feedthrough benches' tone, 6/13 of the sampling rate
+TONE_FREQUENCY = 6 / 13 * 10e6
 
 R_LEVELS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55)
 S1_LEVELS = (0.002, 0.005, 0.01, 0.015, 0.02, 0.025)
@@ -32,6 +35,8 @@ class BranchParams:
     s1_ron_ohm: tuple
     cx_levels: tuple       # V, x in phi1
     cx_pf: tuple
+    c1_path_pf: tuple      # C1 and C2 as g sees them from x in phi2 at the feedthrough tone, (real, imaginary)
+    c2_path_pf: tuple
     source_ohm: float = 100.0
 
 
@@ -62,18 +67,10 @@ def capacitors(netlist, cell="branch"):
         by_nets[nets][0][size] += device.count("m")
 
     # Extracted wiring between the same two nets is in parallel with the capacitor.
-    inside = False
-    for line in lines(netlist):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("c"):
-            nets = frozenset(word.lower() for word in words[1:3])
-            if nets in by_nets:
-                by_nets[nets][1] += number(words[3])
+    for first, second, value in subcircuit_capacitors(netlist, cell):
+        nets = frozenset((first, second))
+        if nets in by_nets:
+            by_nets[nets][1] += value
 
     for name, sides in found.items():
         for side, (units, _) in sides.items():
@@ -113,17 +110,11 @@ Vinn inn 0 {common}
 Vxp xp 0 dc {common} ac 1
 Vxn xn 0 {common}
 
-* UNIT CAPACITORS
-Vunit unit 0 dc 0 ac 1
-{units}
 .control
 {steps}
 .endc
 .end
 """
-
-UNIT = """Xunit{index} unit unit{index} cap_cmim w={w} l={l}
-Vunit{index} unit{index} 0 0"""
 
 # The AC current into x, less the share that flows into g, is what x sees besides C1. The x-side
 # C2 switch and S1 are off in phi1, so their junctions are part of it.
@@ -134,10 +125,6 @@ alter vxn dc = {other}
 ac lin 1 {frequency} {frequency}
 let cx_{index} = (imag(-i(vxp)) - imag(i(vgp))) / (2 * pi * {frequency})
 print cx_{index}
-"""
-
-UNIT_STEP = """let unit_{index} = imag(i(vunit{index})) / (2 * pi * {frequency})
-print unit_{index}
 """
 
 PHI2 = """alter vphi1 dc = 0
@@ -165,21 +152,34 @@ let ron_{index} = ({level} / -i(vxp) + {level} / -i(vxn)) / 2
 print ron_{index}
 """
 
+# In phi2 the C2 path runs through its two switches, so at the tone it lags C1 by about
+# omega Ron C2, which equation (1) does not cancel. Each x is driven alone and the current into gp
+# read as a capacitance.
+PATH_STEP = """alter vinp dc = {common}
+alter vinn dc = {common}
+alter vxp dc = 0.005
+alter vxn dc = 0.005
+alter vxp ac = {p}
+alter vxn ac = {n}
+ac lin 1 {frequency} {frequency}
+let {name}_real = imag(i(vgp)) / (2 * pi * {frequency})
+let {name}_imag = -real(i(vgp)) / (2 * pi * {frequency})
+print {name}_real {name}_imag
+"""
 
-def deck(header, netlist, unit_sizes):
-    units = "\n".join(UNIT.format(index=index, w=f"{w:.6g}", l=f"{l:.6g}")
-                      for index, (w, l) in enumerate(unit_sizes))
+
+def deck(header, netlist):
     steps = []
     for index, level in enumerate(CX_LEVELS):
         steps.append(CX_STEP.format(level=level, other=round(2 * COMMON_MODE - level, 6),
                                     frequency=FREQUENCY, index=index))
-        if index == 0:
-            steps += [UNIT_STEP.format(index=unit, frequency=FREQUENCY) for unit in range(len(unit_sizes))]
     steps.append(PHI2)
     steps += [R_STEP.format(level=level, index=index) for index, level in enumerate(R_LEVELS)]
     steps += [S1_STEP.format(level=level, index=index) for index, level in enumerate(S1_LEVELS)]
+    steps.append(PATH_STEP.format(common=COMMON_MODE, p=1, n=0, frequency=TONE_FREQUENCY, name="c1_path"))
+    steps.append(PATH_STEP.format(common=COMMON_MODE, p=0, n=1, frequency=TONE_FREQUENCY, name="c2_path"))
     return DECK.format(header=header, netlist=netlist, reference=REFERENCE, common=COMMON_MODE,
-                       units=units, steps="".join(steps))
+                       steps="".join(steps))
 
 
 # PARAMETERS
@@ -194,17 +194,16 @@ def positive(values, name):
 def branch_params(folder, header, netlist):
     """Branch parameters at the corner of `header`, from the branch subcircuit in `netlist`."""
     found = capacitors(netlist)
-    unit_sizes = sizes(found)
     prepare(folder, header)
-    printed = run(deck(header, netlist, unit_sizes), "branch_params", folder)
-    names = ([f"unit_{index}" for index in range(len(unit_sizes))]
-             + [f"cx_{index}" for index in range(len(CX_LEVELS))]
+    unit_farads = mim_capacitance(folder, header, sizes(found))
+    printed = run(deck(header, netlist), "branch_params", folder)
+    names = ([f"cx_{index}" for index in range(len(CX_LEVELS))]
              + [f"r_{index}" for index in range(len(R_LEVELS))]
-             + [f"ron_{index}" for index in range(len(S1_LEVELS))])
+             + [f"ron_{index}" for index in range(len(S1_LEVELS))]
+             + [f"{path}_{part}" for path in ("c1_path", "c2_path") for part in ("real", "imag")])
     values = figures(printed, names, source=f"{folder}/branch_params.log")
-    positive({name: values[name] for name in names if not name.startswith("cx")}, "branch_params")
-
-    unit_farads = {size: values[f"unit_{index}"] for index, size in enumerate(unit_sizes)}
+    positive({name: values[name] for name in names if not name.startswith("cx") and not name.endswith("imag")},
+             "branch_params")
     per_side = {name: {side: capacitance(units, plain, unit_farads) for side, (units, plain) in sides.items()}
                 for name, sides in found.items()}
     mean = {name: (sides["p"] + sides["n"]) / 2 for name, sides in per_side.items()}
@@ -213,6 +212,8 @@ def branch_params(folder, header, netlist):
         r_levels=R_LEVELS, r_ohm=tuple(values[f"r_{index}"] for index in range(len(R_LEVELS))),
         s1_levels=S1_LEVELS, s1_ron_ohm=tuple(values[f"ron_{index}"] for index in range(len(S1_LEVELS))),
         cx_levels=CX_LEVELS, cx_pf=tuple(values[f"cx_{index}"] * 1e12 for index in range(len(CX_LEVELS))),
+        c1_path_pf=(values["c1_path_real"] * 1e12, values["c1_path_imag"] * 1e12),
+        c2_path_pf=(values["c2_path_real"] * 1e12, values["c2_path_imag"] * 1e12),
     )
 
 
@@ -225,6 +226,9 @@ def main():
         return 1
     for name in ("c1_pf", "c2_pf", "cf_pf"):
         print(f"{name} = {getattr(params, name):.5f}")
+    for name in ("c1_path_pf", "c2_path_pf"):
+        real, imaginary = getattr(params, name)
+        print(f"{name} = {real:.5f} {imaginary:+.3e}j")
     for name, levels, values in (("r_ohm", params.r_levels, params.r_ohm),
                                  ("s1_ron_ohm", params.s1_levels, params.s1_ron_ohm),
                                  ("cx_pf", params.cx_levels, params.cx_pf)):

@@ -1,5 +1,3 @@
-from dataclasses import dataclass
-
 import numpy as np
 
 from measure.spectrum import tone_figures
@@ -18,36 +16,6 @@ VREF = 0.2
 
 TERMS = ("gain", "settling", "switch", "tracking")
 TRACKING_STEP = 0.05e-9
-
-
-# OP-AMP AND CLOCK PARAMETERS
-# These stand for the classes of model.opamp_params until that module is joined, and are then
-# replaced by an import of the same names.
-
-@dataclass(frozen=True)
-class OpampParams:
-    settled_vout: tuple
-    settled_vd: tuple
-    end_vout: tuple
-    end_vd: tuple
-    dc_gain_db: dict
-    unity_gain_mhz: float
-    reset_crossover_mhz: float
-    input_cap_pf: float
-    noise_density_nv: float
-    gm1_ms: float
-    noise_factor: float
-    slew_rise_v_us: float
-    slew_fall_v_us: float
-    cc_pf: float
-
-
-@dataclass(frozen=True)
-class ClockParams:
-    sample_delay_ns: float
-    transfer_delay_ns: float
-    settle_ns: float
-    gaps_ns: dict
 
 
 # EQUATION (1)
@@ -96,17 +64,25 @@ def divider_at(branch, level):
 # FEEDTHROUGH
 
 def feedthrough_db(k, c1, c2, cf):
-    """Differential transfer-phase gain k (C1 - C2)/Cf, in dB."""
+    """Differential transfer-phase gain k (C1 - C2)/Cf, in dB; C1 and C2 may be complex."""
     gain = abs(k * (c1 - c2) / cf)
     return 20 * np.log10(gain) if gain > 0 else -np.inf
 
 
+def path(capacitance):
+    real, imaginary = capacitance
+    return complex(real, imaginary)
+
+
+# At the tone, C2 reaches g through its two switches and lags C1 by about omega Ron C2, so the
+# cancellation of equation (1) leaves k omega Ron C2 even with C1 = C2.
 def ft_model_db(branch, level=COMMON_MODE):
-    return feedthrough_db(float(divider_at(branch, level)), branch.c1_pf, branch.c2_pf, branch.cf_pf)
+    k = float(divider_at(branch, level))
+    return feedthrough_db(k, path(branch.c1_path_pf), path(branch.c2_path_pf), branch.cf_pf)
 
 
 def ft_no_c2_db(branch, level=COMMON_MODE):
-    return feedthrough_db(float(divider_at(branch, level)), branch.c1_pf, 0.0, branch.cf_pf)
+    return feedthrough_db(float(divider_at(branch, level)), path(branch.c1_path_pf), 0.0, branch.cf_pf)
 
 
 # FINITE GAIN

@@ -2,17 +2,17 @@
 
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from layout.netlist import lines, number, ports, read
+from layout.netlist import ports, read
 from measure.gaps import clock_gaps, crossings, first_after, read_traces
 from measure.records import RecordError, read_records, scalar
-from model.spice import ROOT, SimulationError, environment, figures, prepare, run
+from model.capacitors import mim_capacitance, subcircuit_capacitors
+from model.spice import CPU_SECONDS, ROOT, SimulationError, bench_deck, environment, figures, prepare, run
 
 INPUT_LEVELS = (0.08, 0.13, 0.18, 0.23, 0.28, 0.33, 0.38, 0.43, 0.48, 0.53)
 HOLD_NS = 250.0
@@ -26,9 +26,6 @@ LOOP_FIGURES = ("unity_gain_mhz", "reset_crossover_mhz", "input_cap_pf", "noise_
                 "noise_factor")
 SLEW_FIGURES = ("slew_rise_v_us", "slew_fall_v_us")
 GAP_FIGURES = ("gap_phi1_phi2_ns", "gap_phi1_phi2d_ns", "gap_phi2d_phi1_ns")
-PROBE_FREQUENCY = 1e6
-
-CPU_SECONDS = {}
 
 
 @dataclass(frozen=True)
@@ -55,23 +52,6 @@ class ClockParams:
     transfer_delay_ns: float
     settle_ns: float
     gaps_ns: dict
-
-
-def simulate(text, name, folder):
-    """model.spice.run, with the CPU time of the deck kept in CPU_SECONDS."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    printed = run(text, name, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return printed
-
-
-def bench_deck(bench, header, netlist):
-    """A bench's own text behind the header and the netlist, under one title line."""
-    text = (ROOT / "benches" / bench).read_text().splitlines()
-    if not text or not text[0].startswith("*"):
-        raise SimulationError(f"benches/{bench} has no title line")
-    return "\n".join([text[0], f".include {header}", f".include {netlist}"] + text[1:]) + "\n"
 
 
 # HOLD TRANSFER
@@ -169,30 +149,11 @@ def hold_transfer(folder, header, netlist, settle_ns=SETTLE_NS, levels=INPUT_LEV
         (folder / f"hold_{index}.trace").unlink(missing_ok=True)
         runs.append(HOLD_RUN.format(level=level, step=STEP_NS, stop=stop, index=index))
     deck = HOLD_DECK.format(header=header, netlist=netlist, circuit=hold_circuit(), runs="".join(runs))
-    simulate(deck, "opamp_hold", folder)
+    run(deck, "opamp_hold", folder)
     return read_holds(folder, levels, settle_ns)
 
 
 # MILLER CAPACITANCE
-
-def subcircuit_capacitors(path, cell):
-    """Plain capacitors (C lines) of one subcircuit: (node, node, farad)."""
-    found, inside, capacitors = False, False, []
-    for line in lines(path):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and words[1] == cell:
-            found = inside = True
-        elif keyword.startswith(".ends") and inside:
-            inside = False
-        elif inside and keyword.startswith("c"):
-            if len(words) < 4:
-                raise SimulationError(f"{path}: capacitor without a value: {line}")
-            capacitors.append((words[1].lower(), words[2].lower(), number(words[3])))
-    if not found:
-        raise SimulationError(f"{path}: no subcircuit {cell}")
-    return capacitors
-
 
 def miller_capacitors(path, cell="opamp", output="out"):
     """MIM devices and wiring between the output and the nets that join the nulling resistor.
@@ -231,37 +192,6 @@ def miller_capacitors(path, cell="opamp", output="out"):
     return sizes, wiring, sorted(nets)
 
 
-CAP_DECK = """* Ciesh cap_cmim unit capacitance
-.include {header}
-{devices}
-.control
-ac lin 1 {frequency} {frequency}
-{prints}
-.endc
-.end
-"""
-
-
-def mim_capacitance(folder, header, sizes):
-    """Capacitance in F of one cap_cmim of each size, from an AC run at the corner."""
-    sizes = sorted(set(sizes))
-    devices, prints = [], []
-    for index, (width, length) in enumerate(sizes):
-        devices.append(f"Xmim{index} plate{index} 0 cap_cmim w={width * 1e6:.6g}u l={length * 1e6:.6g}u")
-        devices.append(f"Vmim{index} plate{index} 0 dc 0 ac 1")
-        prints.append(f"let capacitance = imag(-i(vmim{index})) / (2 * pi * {PROBE_FREQUENCY:g})")
-        prints.append(f'echo "mim_{index}_f = $&capacitance"')
-    deck = CAP_DECK.format(header=header, devices="\n".join(devices), frequency=f"{PROBE_FREQUENCY:g}",
-                           prints="\n".join(prints))
-    values = figures(simulate(deck, "mim_unit", folder), [f"mim_{index}_f" for index in range(len(sizes))],
-                     "mim_unit")
-    capacitance = {size: values[f"mim_{index}_f"] for index, size in enumerate(sizes)}
-    for size, value in capacitance.items():
-        if not value > 0:
-            raise SimulationError(f"cap_cmim {size} measured {value} F")
-    return capacitance
-
-
 def miller_capacitance(folder, header, netlist):
     sizes, wiring, _ = miller_capacitors(netlist)
     unit = mim_capacitance(folder, header, sizes)
@@ -282,8 +212,8 @@ def opamp_params(folder, header, netlist, settle_ns=SETTLE_NS):
     folder = Path(folder)
     settled_vout, settled_vd, end_vout, end_vd = hold_transfer(folder, header, netlist, settle_ns)
 
-    loop = loop_figures(simulate(bench_deck("opamp_loop.sp", header, netlist), "opamp_loop", folder))
-    slew = figures(simulate(bench_deck("opamp_slew.sp", header, netlist), "opamp_slew", folder),
+    loop = loop_figures(run(bench_deck("benches/opamp_loop.sp", header, netlist), "opamp_loop", folder))
+    slew = figures(run(bench_deck("benches/opamp_slew.sp", header, netlist), "opamp_slew", folder),
                    SLEW_FIGURES, "opamp_slew")
     cc = miller_capacitance(folder, header, netlist)
     return OpampParams(settled_vout=settled_vout, settled_vd=settled_vd, end_vout=end_vout, end_vd=end_vd,
@@ -322,7 +252,7 @@ def clock_params(folder, header, netlist):
     folder = Path(folder)
     for name in ("clock.levels", "clock.trace"):
         (folder / name).unlink(missing_ok=True)
-    simulate(bench_deck("clockgen.sp", header, netlist), "clockgen", folder)
+    run(bench_deck("benches/clockgen.sp", header, netlist), "clockgen", folder)
     try:
         levels = read_records(folder / "clock.levels")
         time, traces = read_traces(folder / "clock.trace")

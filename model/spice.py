@@ -3,11 +3,13 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT = 900
+CPU_SECONDS = {}
 
 
 class SimulationError(RuntimeError):
@@ -41,12 +43,15 @@ def run(text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with log.open("w") as output:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                     stderr=subprocess.STDOUT, timeout=TIMEOUT)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name} ran out of time, see {log}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     printed = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"{name} failed, see {log}")
@@ -79,3 +84,12 @@ def environment():
                 Path(os.environ["SIGNOFF_NETLIST"]))
     except KeyError as error:
         raise SimulationError(f"{error.args[0]} is not set; the model runs under signoff") from error
+
+
+def bench_deck(bench, header, netlist, title=None):
+    """A project bench deck run on signoff's models and netlist: its title, the two includes, its body."""
+    lines = (ROOT / bench).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{bench}: no title line")
+    head = [title or lines[0], f".include {header}", f".include {netlist}"]
+    return "\n".join(head + lines[1:]) + "\n"

@@ -47,17 +47,18 @@ def test_stray_or_missing_capacitor_fails(tmp_path, change):
         branch_params.capacitors(netlist)
 
 
-def test_deck_measures_every_unit_size():
-    deck = branch_params.deck("header.spice", "cells.spice", [SMALL, UNIT])
-    assert "Xunit0 unit unit0 cap_cmim w=1e-05 l=1e-05" in deck
-    assert "Xunit1 unit unit1 cap_cmim w=1.576e-05 l=1.576e-05" in deck
-    assert deck.count("print unit_") == 2
+def test_deck_drives_each_x_alone_for_the_two_paths():
+    deck = branch_params.deck("header.spice", "cells.spice")
+    first, second = deck.index("print c1_path_real"), deck.index("print c2_path_real")
+    assert "alter vxp ac = 1\nalter vxn ac = 0" in deck[:first]
+    assert "alter vxp ac = 0\nalter vxn ac = 1" in deck[first:second]
 
 
 # SIMULATION OUTPUT
 
 def printed(**changes):
-    lines = {"unit_0": "3.75e-13"}
+    lines = {"c1_path_real": "3.01e-12", "c1_path_imag": "-1e-17", "c2_path_real": "3.01e-12",
+             "c2_path_imag": "-3.5e-14"}
     lines.update({f"cx_{index}": "2.4e-13" for index in range(len(branch_params.CX_LEVELS))})
     lines.update({f"r_{index}": "1495" for index in range(len(branch_params.R_LEVELS))})
     lines.update({f"ron_{index}": "25.7" for index in range(len(branch_params.S1_LEVELS))})
@@ -71,13 +72,14 @@ def one_size(tmp_path):
     return netlist
 
 
-def fake_run(monkeypatch, text):
+def fake_run(monkeypatch, text, unit=3.75e-13):
     monkeypatch.setattr(branch_params, "prepare", lambda folder, header: None)
+    monkeypatch.setattr(branch_params, "mim_capacitance", lambda folder, header, sizes: {size: unit for size in sizes})
     monkeypatch.setattr(branch_params, "run", lambda deck, name, folder: text)
 
 
 def test_parameters_from_printed_figures(monkeypatch, tmp_path):
-    fake_run(monkeypatch, printed(unit_0="4e-13"))
+    fake_run(monkeypatch, printed(), unit=4e-13)
     params = branch_params.branch_params(tmp_path, tmp_path / "header.spice", one_size(tmp_path))
     assert params.c1_pf == pytest.approx(0.8075)
     assert params.cf_pf == pytest.approx(0.4)
@@ -90,7 +92,8 @@ def test_parameters_from_printed_figures(monkeypatch, tmp_path):
     {"r_4": "nan"},
     {"cx_1": "2.4e-13x"},
     {"r_0": "-1495"},
-    {"unit_0": "0"},
+    {"c2_path_imag": None},
+    {"c1_path_real": "0"},
 ])
 def test_missing_or_garbled_output_fails(monkeypatch, tmp_path, changes):
     fake_run(monkeypatch, printed(**changes))
@@ -120,3 +123,8 @@ def test_schematic_branch_at_tt(tmp_path):
     assert all(10 < ron < params.r_ohm[0] / 30 for ron in params.s1_ron_ohm)
     assert list(params.s1_ron_ohm) == sorted(params.s1_ron_ohm)
     assert all(0.02 < cx < 0.5 for cx in params.cx_pf)
+
+    # C2 reaches g through two switches, so it lags C1 at the tone
+    assert params.c1_path_pf[0] == pytest.approx(params.c1_pf, rel=0.01)
+    assert params.c2_path_pf[1] < -1e-3 * params.c2_pf
+    assert abs(params.c1_path_pf[1]) < abs(params.c2_path_pf[1]) / 10

@@ -9,13 +9,14 @@ FLAT = (0.05, 0.3, 0.55)
 
 
 def interfaces():
-    from model.charge import ClockParams, OpampParams
+    from model.opamp_params import ClockParams, OpampParams
     return OpampParams, ClockParams
 
 
 def branch(c1=3.0, c2=3.0, cf=3.0, ron=(25.0, 25.0, 25.0), cx=(0.2, 0.2, 0.2)):
     return BranchParams(c1_pf=c1, c2_pf=c2, cf_pf=cf, r_levels=FLAT, r_ohm=(1500.0,) * 3,
-                        s1_levels=(0.0, 0.01, 0.02), s1_ron_ohm=ron, cx_levels=FLAT, cx_pf=cx)
+                        s1_levels=(0.0, 0.01, 0.02), s1_ron_ohm=ron, cx_levels=FLAT, cx_pf=cx,
+                        c1_path_pf=(c1, 0.0), c2_path_pf=(c2, 0.0))
 
 
 def opamp(vd=lambda vout: 0 * vout, slew=60.0, unity_gain_mhz=74.3):

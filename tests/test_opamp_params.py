@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from model import opamp_params
-from model.spice import ROOT, SimulationError, prepare
+from model.capacitors import mim_capacitance
+from model.spice import ROOT, SimulationError, bench_deck, prepare
 from test_gaps import FALL, RISE, clock_trace
 
 CASES = Path(__file__).parent / "cases"
@@ -14,7 +15,7 @@ CASES = Path(__file__).parent / "cases"
 # DECKS
 
 def test_bench_deck_keeps_one_title_and_the_bench_text():
-    deck = opamp_params.bench_deck("opamp_loop.sp", Path("/run/header.spice"), Path("/run/cells.spice"))
+    deck = bench_deck("benches/opamp_loop.sp", Path("/run/header.spice"), Path("/run/cells.spice"))
     lines = deck.splitlines()
     bench = (ROOT / "benches" / "opamp_loop.sp").read_text().splitlines()
     assert lines[:3] == [bench[0], ".include /run/header.spice", ".include /run/cells.spice"]
@@ -242,7 +243,7 @@ def test_mim_capacitance_at_tt(tmp_path):
     header.write_text(f".lib {kit}/cornerMOSlv.lib mos_tt\n.lib {kit}/cornerCAP.lib cap_typ\n.temp 27\n")
     prepare(tmp_path, header)
     sizes = [(36.5e-6, 36.5e-6), (10e-6, 10e-6), (36.5e-6, 36.5e-6)]
-    capacitance = opamp_params.mim_capacitance(tmp_path, header, sizes)
+    capacitance = mim_capacitance(tmp_path, header, sizes)
     assert set(capacitance) == {(36.5e-6, 36.5e-6), (10e-6, 10e-6)}
     # the kit's cap_cmim is 1.5 fF/um2 at its typical corner
     assert capacitance[36.5e-6, 36.5e-6] == pytest.approx(1.5e-15 * 36.5 ** 2, rel=0.05)
