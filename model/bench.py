@@ -1,0 +1,164 @@
+"""The model of errors and noise against the transistors, at the corner that signoff hands over.
+
+The parameters come from block runs at the same corner (model.opamp_params, model.branch_params)
+and the transistor figures from the model's own runs of the whole S/H tone and of the branch
+alone, so no other bench's result is read.
+
+MECHANISMS
+{mechanisms}
+"""
+
+import json
+import os
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from layout.netlist import logical_lines
+from measure.records import RecordError, read_records, scalar, vector
+from measure.spectrum import tone_figures, tone_gain_db
+from model import charge
+from model.branch_params import NETS, branch_params
+from model.noise_terms import differential_uvrms, noise_terms
+from model.opamp_params import clock_params, opamp_params
+from model.spice import CPU_SECONDS, SimulationError, bench_deck, environment, prepare, run
+
+# the step bench's largest step, at 0.35 V common mode
+STEP_COMMON_MODE = 0.35
+STEP_AMPLITUDE = 0.2
+VREF = charge.VREF
+
+
+# TRANSISTOR RUNS
+
+def held_record(folder, header, netlist, bench, name):
+    """Run a bench that writes held.rec in its own folder and return its samples, cycles and amplitude."""
+    folder = Path(folder) / name
+    prepare(folder, header)
+    (folder / "held.rec").unlink(missing_ok=True)
+    run(bench_deck(bench, header, netlist), name, folder)
+    try:
+        records = read_records(folder / "held.rec")
+        return vector(records, "samples"), scalar(records, "cycles"), scalar(records, "amplitude")
+    except RecordError as error:
+        raise SimulationError(f"{name}: {error}") from error
+
+
+def without_c2(netlist, cell="branch"):
+    """The netlist with the branch's C2 pair taken out, wiring between its plates included."""
+    plates = {frozenset(nets) for nets in NETS["c2"].values()}
+    kept, inside, dropped = [], False, 0
+    for line in logical_lines(Path(netlist).read_text()):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword[:1] in ("x", "c") and len(words) > 3:
+            if frozenset(word.lower() for word in words[1:3]) in plates:
+                dropped += 1
+                continue
+        kept.append(line)
+    if dropped == 0:
+        raise SimulationError(f"{netlist}: no C2 in {cell}")
+    return "\n".join(kept) + "\n"
+
+
+# MODEL FIGURES
+
+def settling_pct(branch, opamp, clock):
+    """The step bench's full-scale step, differential error at the read instant in percent."""
+    beta = charge.feedback_factor(branch, opamp)
+    tau = charge.time_constant(beta, opamp.unity_gain_mhz * 1e6)
+    rates = opamp.slew_rise_v_us * 1e6, opamp.slew_fall_v_us * 1e6
+    time = clock.settle_ns * 1e-9
+    steps = np.array([STEP_COMMON_MODE + STEP_AMPLITUDE, STEP_COMMON_MODE - STEP_AMPLITUDE])
+    left = charge.settling_error(steps, tau, *rates, time)
+    return 100 * abs(left[0] - left[1]) / (2 * STEP_AMPLITUDE)
+
+
+def gain_error_pct(branch, opamp, clock):
+    """Linear gain lost to the op-amp's finite gain, from the tone's held samples."""
+    ideal = charge.held_samples(branch, opamp, clock)
+    finite = charge.held_samples(branch, opamp, clock, ("gain",))
+    cycles, amplitude = charge.CYCLES, 2 * charge.AMPLITUDE
+    loss = tone_gain_db(ideal, cycles, amplitude) - tone_gain_db(finite, cycles, amplitude)
+    return 100 * (1 - 10 ** (-loss / 20))
+
+
+def model_figures(branch, opamp, clock, temp_c):
+    terms = charge.term_figures(branch, opamp, clock)
+    noise = noise_terms(temp_c, branch.c1_pf, branch.c2_pf, branch.cf_pf, opamp.input_cap_pf, opamp.cc_pf,
+                        opamp.noise_factor)
+    return {
+        "thd_model_dbc": terms["all"],
+        "thd_gain_dbc": terms["gain"],
+        "thd_settling_dbc": terms["settling"],
+        "thd_switch_dbc": terms["switch"],
+        "thd_tracking_dbc": terms["tracking"],
+        "gain_error_pct": gain_error_pct(branch, opamp, clock),
+        "settling_model_pct": settling_pct(branch, opamp, clock),
+        "ft_model_db": charge.ft_model_db(branch),
+        "ft_no_c2_db": charge.ft_no_c2_db(branch),
+        "k": float(charge.divider_at(branch, charge.COMMON_MODE)),
+        "beta": charge.feedback_factor(branch, opamp),
+        "noise_ktc_uvrms": differential_uvrms(noise.passive()),
+        "noise_opamp_hold_uvrms": differential_uvrms(noise.opamp_hold),
+        "noise_opamp_reset_uvrms": differential_uvrms(noise.opamp_reset),
+        "noise_model_uvrms": differential_uvrms(noise.total()),
+    }
+
+
+def transistor_figures(folder, header, netlist):
+    samples, cycles, amplitude = held_record(folder, header, netlist, "benches/tone.sp", "tone")
+    tone = tone_figures(samples, cycles, amplitude)
+    figures = {"thd_transistor_dbc": tone["thd_dbc"], "hd3_phase_deg": charge.hd3_phase_deg(samples, cycles)}
+
+    samples, cycles, amplitude = held_record(folder, header, netlist, "benches/branch_feedthrough.sp",
+                                             "branch_feedthrough")
+    figures["ft_branch_db"] = tone_gain_db(samples, cycles, amplitude)
+
+    stripped = Path(folder) / "cells_without_c2.spice"
+    stripped.write_text(without_c2(netlist))
+    samples, cycles, amplitude = held_record(folder, header, stripped, "benches/branch_feedthrough.sp",
+                                             "branch_without_c2")
+    figures["ft_no_c2_branch_db"] = tone_gain_db(samples, cycles, amplitude)
+    return figures
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        prepare(folder, header)
+        temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not np.isfinite(temp_c):
+            raise SimulationError("SIGNOFF_TEMP is not set")
+        clock = clock_params(folder, header, netlist)
+        opamp = opamp_params(folder, header, netlist, clock.settle_ns)
+        branch = branch_params(folder, header, netlist)
+        figures = model_figures(branch, opamp, clock, temp_c)
+        figures.update(transistor_figures(folder, header, netlist))
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures["thd_error_db"] = abs(figures["thd_model_dbc"] - figures["thd_transistor_dbc"])
+    if not all(np.isfinite(value) for value in figures.values()):
+        print(f"model: a figure is not finite: {figures}", file=sys.stderr)
+        return 1
+
+    parameters = {"branch": asdict(branch), "opamp": asdict(opamp), "clock": asdict(clock), "temp_c": temp_c}
+    record = {"parameters": parameters, "figures": figures, "cpu_seconds": dict(CPU_SECONDS)}
+    (folder / "model.json").write_text(json.dumps(record, indent=1, default=str))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    for name, seconds in CPU_SECONDS.items():
+        print(f"model: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
