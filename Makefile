@@ -3,6 +3,10 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/ciesh.sim.tone/spec/tone/tt
 DRAWN := branch opamp
+CURVES := plots/curves.toml
+CURVE_DIR := build/curves
+CURVE_BENCHES := tone step loop noise
+CURVE_RUN := tt, extracted core, make plots
 
 # each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them.
 # bias reads the op-amps' tail and pull-up devices by name, which the extraction renumbers, so it
@@ -39,11 +43,25 @@ extract: layout
 		$(PYTHON) -m layout.parallel build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
-plots: layout
+# The curves run at tt on the extracted core, one bench at a time, from an empty folder so that a
+# bench that fails leaves no old data for its plot to read.
+plots: extract
 	for cell in $(DRAWN); do \
 		$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png \
 			-rd width=900 -rd height=700 || exit 1; \
 	done
+	rm -rf $(CURVE_DIR)
+	for bench in $(CURVE_BENCHES); do \
+		signoff sim $(CURVES) curve_$$bench --corner tt -j 1 --out $(CURVE_DIR)/$$bench || exit 1; \
+	done
+	$(PYTHON) -m measure.plot_spectrum $(CURVE_DIR)/tone/spec/curve_tone/tt/held.rec doc/tone_spectrum.png \
+		"$(CURVE_RUN)"
+	$(PYTHON) -m measure.plot_settling $(CURVE_DIR)/step/spec/curve_step/tt doc/settling.png \
+		"full-scale step, $(CURVE_RUN)"
+	$(PYTHON) -m measure.plot_loop $(CURVE_DIR)/loop/spec/curve_loop/tt doc/loop_gain.png \
+		"loop gain, $(CURVE_RUN)"
+	$(PYTHON) -m measure.plot_noise $(CURVE_DIR)/noise/spec/curve_noise/tt doc/noise_spectrum.png \
+		"noise, $(CURVE_RUN)"
 
 check: test extract
 	@echo "open rows and parts (signoff/pending):"

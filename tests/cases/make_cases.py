@@ -25,6 +25,30 @@ def write_step():
     (HERE / "trace_backwards.txt").write_text(NOTE + "".join(backwards))
 
 
+def two_pole_loop(frequency, dc_gain, first_pole, second_pole):
+    return dc_gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole))
+
+
+def write_loop():
+    # 60 dB, poles at 100 kHz and 100 MHz: unity near 78.6 MHz, 51.9 deg of margin
+    frequency = np.logspace(4, 10, 241)
+    gain = two_pole_loop(frequency, 1000, 1e5, 1e8)
+    gain_db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    rows = [f" {f:.10e}  {g:.10e}  {f:.10e}  {p:.10e} \n" for f, g, p in zip(frequency, gain_db, phase)]
+    (HERE / "loop_two_pole.txt").write_text(NOTE + "".join(rows))
+
+
+def write_noise():
+    # 100 nV/sqrt(Hz) white from 10 kHz to 10 GHz, so 10.0 mVrms at the output and 5.0 at the input
+    frequency = np.logspace(4, 10, 121)
+    rows = [f" {f:.10e}  {1e-7:.10e} \n" for f in frequency]
+    (HERE / "noise_white.txt").write_text(NOTE + "".join(rows))
+    (HERE / "noise_gain.txt").write_text(NOTE + "charge_gain 2\n")
+
+
 if __name__ == "__main__":
     write_tone()
     write_step()
+    write_loop()
+    write_noise()
