@@ -80,6 +80,14 @@ def settling_pct(branch, opamp, clock):
     return 100 * abs(left[0] - left[1]) / (2 * STEP_AMPLITUDE)
 
 
+def settling_opamp_pct(branch, opamp):
+    """The same step from the op-amp's residual at the read instant, measured in its block run."""
+    beta = charge.feedback_factor(branch, opamp)
+    outputs = VREF + np.array([STEP_COMMON_MODE + STEP_AMPLITUDE, STEP_COMMON_MODE - STEP_AMPLITUDE])
+    left = charge.residual(opamp)(outputs) / beta
+    return 100 * abs(left[0] - left[1]) / (2 * STEP_AMPLITUDE)
+
+
 def gain_error_pct(branch, opamp, clock):
     """Linear gain lost to the op-amp's finite gain, from the tone's held samples."""
     ideal = charge.held_samples(branch, opamp, clock)
@@ -101,6 +109,7 @@ def model_figures(branch, opamp, clock, temp_c):
         "thd_tracking_dbc": terms["tracking"],
         "gain_error_pct": gain_error_pct(branch, opamp, clock),
         "settling_model_pct": settling_pct(branch, opamp, clock),
+        "settling_opamp_pct": settling_opamp_pct(branch, opamp),
         "ft_model_db": charge.ft_model_db(branch),
         "ft_no_c2_db": charge.ft_no_c2_db(branch),
         "k": float(charge.divider_at(branch, charge.COMMON_MODE)),
@@ -127,6 +136,23 @@ def transistor_figures(folder, header, netlist):
                                              "branch_without_c2")
     figures["ft_no_c2_branch_db"] = tone_gain_db(samples, cycles, amplitude)
     return figures
+
+
+def load(path):
+    """The parameters that a model run kept in its model.json."""
+    from model.branch_params import BranchParams
+    from model.opamp_params import ClockParams, OpampParams
+    try:
+        parameters = json.loads(Path(path).read_text())["parameters"]
+        opamp = dict(parameters["opamp"])
+        opamp["dc_gain_db"] = {float(level): gain for level, gain in opamp["dc_gain_db"].items()}
+        branch = {name: tuple(value) if isinstance(value, list) else value
+                  for name, value in parameters["branch"].items()}
+        opamp = {name: tuple(value) if isinstance(value, list) else value for name, value in opamp.items()}
+        return (BranchParams(**branch), OpampParams(**opamp), ClockParams(**parameters["clock"]),
+                float(parameters["temp_c"]))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SimulationError(f"{path}: no model parameters ({error})") from error
 
 
 def main():

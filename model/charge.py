@@ -96,6 +96,13 @@ def input_error(opamp, order=3):
     return fit(opamp.settled_vout, opamp.settled_vd, order)
 
 
+def residual(opamp, order=3):
+    """What the op-amp's input still lacks at the read instant against a settled hold, over vout."""
+    settled = input_error(opamp, order)
+    end = fit(opamp.end_vout, opamp.end_vd, order)
+    return lambda vout: end(vout) - settled(vout)
+
+
 def with_gain(ideal, vd, beta):
     """Output where the virtual ground sits vd(out) below vref, which moves the output by vd/beta."""
     out = np.asarray(ideal, dtype=float)
@@ -188,18 +195,18 @@ def held_samples(branch, opamp, clock, terms=(), vref=VREF):
 
     outp, outn = held_sides(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
 
+    # The op-amp's input at the read instant is its settled input plus what it still lacks there,
+    # both measured over the output swing in hold.
     beta = feedback_factor(branch, opamp)
+    parts = []
     if "gain" in terms:
-        vd = input_error(opamp)
-        outp, outn = with_gain(outp, vd, beta), with_gain(outn, vd, beta)
-
-    # Each output restarts from the reset level, vref, every hold.
+        parts.append(input_error(opamp))
     if "settling" in terms:
-        tau = time_constant(beta, opamp.unity_gain_mhz * 1e6)
-        rates = opamp.slew_rise_v_us * 1e6, opamp.slew_fall_v_us * 1e6
-        time = clock.settle_ns * 1e-9
-        outp = outp - settling_error(outp - vref, tau, *rates, time)
-        outn = outn - settling_error(outn - vref, tau, *rates, time)
+        parts.append(residual(opamp))
+    if parts:
+        def vd(vout):
+            return sum(part(vout) for part in parts)
+        outp, outn = with_gain(outp, vd, beta), with_gain(outn, vd, beta)
 
     return outp - outn
 

@@ -19,11 +19,11 @@ def branch(c1=3.0, c2=3.0, cf=3.0, ron=(25.0, 25.0, 25.0), cx=(0.2, 0.2, 0.2)):
                         c1_path_pf=(c1, 0.0), c2_path_pf=(c2, 0.0))
 
 
-def opamp(vd=lambda vout: 0 * vout, slew=60.0, unity_gain_mhz=74.3):
+def opamp(vd=lambda vout: 0 * vout, slew=60.0, unity_gain_mhz=74.3, lag=lambda vout: 0 * vout):
     OpampParams, _ = interfaces()
     levels = np.linspace(0.25, 0.75, 10)
     return OpampParams(settled_vout=tuple(levels), settled_vd=tuple(vd(levels)), end_vout=tuple(levels),
-                       end_vd=tuple(vd(levels)), dc_gain_db={0.28: 50.2, 0.48: 51.7, 0.68: 52.7},
+                       end_vd=tuple(vd(levels) + lag(levels)), dc_gain_db={0.28: 50.2, 0.48: 51.7, 0.68: 52.7},
                        unity_gain_mhz=unity_gain_mhz, reset_crossover_mhz=200.0, input_cap_pf=0.446,
                        noise_density_nv=4.4, gm1_ms=3.3, noise_factor=3.9, slew_rise_v_us=slew,
                        slew_fall_v_us=slew, cc_pf=2.85)
@@ -132,12 +132,19 @@ def test_step_still_slewing_at_the_read_instant():
     assert charge.settling_error(np.array([1.0]), 5e-9, 1e7, 1e7, 30e-9) == pytest.approx([0.7])
 
 
-def test_settling_distorts_only_when_slewing():
-    fast = charge.held_samples(branch(), opamp(slew=1e6), clock(), ("settling",))
-    slow = charge.held_samples(branch(), opamp(slew=20.0), clock(), ("settling",))
-    assert thd(fast) < -200
-    assert tone_gain_db(fast, charge.CYCLES, 2 * charge.AMPLITUDE) < -0.005
-    assert thd(slow) > -120
+def test_settling_term_is_the_residual_at_the_read_instant():
+    linear = charge.held_samples(branch(), opamp(lag=lambda vout: 0.002 * (vout - 0.2)), clock(), ("settling",))
+    assert thd(linear) < -200
+    assert tone_gain_db(linear, charge.CYCLES, 2 * charge.AMPLITUDE) < -0.005
+
+    # a cubic residual alone gives its own HD3, and the settled input adds nothing to it
+    cube = 0.02
+    lagging = opamp(lag=lambda vout: cube * (vout - 0.48) ** 3)
+    samples = charge.held_samples(branch(), lagging, clock(), ("settling",))
+    beta = charge.feedback_factor(branch(), lagging)
+    expected = 20 * np.log10(2 * cube / beta * 0.2 ** 3 / 4 / (2 * 0.2))
+    assert thd(samples) == pytest.approx(expected, abs=0.5)
+    assert thd(charge.held_samples(branch(), lagging, clock(), ("gain",))) < -200
 
 
 # SWITCH AND TRACKING
