@@ -2,6 +2,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/ciesh.sim.tone/spec/tone/tt
+RECORDS_DIR := build/records
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RUN ?= the last make check
 DRAWN := branch opamp
 CURVES := plots/curves.toml
 CURVE_DIR := build/curves
@@ -20,7 +23,7 @@ CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/ciesh.toml:clockgen \
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT := klayout -zz
 
-.PHONY: setup test check sim stimulus crossings layout extract plots clean
+.PHONY: setup test check sim stimulus crossings layout extract plots records budget clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -73,11 +76,25 @@ check: test extract
 
 sim: extract
 	signoff sim signoff/ciesh.toml tone --corner tt
-	$(PYTHON) -m measure.plot_spectrum $(SIM_DIR)/held.rec doc/tone_spectrum.png "tone at tt, extracted core"
+	$(PYTHON) -m measure.plot_spectrum $(SIM_DIR)/held.rec build/tone_spectrum.png "tone at tt, extracted core, make sim"
 
 stimulus:
 	$(PYTHON) benches/make_step.py
 	$(PYTHON) tests/cases/make_cases.py
+
+# The model bench measures its parameters at every corner (CI runs it at tt, where its row is),
+# and the long spectrum and the slow ramp are then made from them, misses included.
+records: extract
+	rm -rf $(RECORDS_DIR)
+	for corner in $(CORNERS); do \
+		signoff sim signoff/ciesh.toml model --corner $$corner -j 1 --out $(RECORDS_DIR)/$$corner & \
+	done; wait
+	$(PYTHON) -m model.records doc $(foreach corner,$(CORNERS),$(RECORDS_DIR)/$(corner)/spec/model/$(corner)/model.json)
+
+# the model's terms from make records beside the rows of the last `signoff run signoff/ciesh.toml`
+# (make check), named by RUN
+budget:
+	$(PYTHON) -m model.budget $(RECORDS_DIR) build/signoff/ciesh "$(RUN)" doc/error_budget.md
 
 crossings:
 	$(PYTHON) benches/crossings.py --schematic bias $(CROSSING_BENCHES)

@@ -160,24 +160,24 @@ def tracked(source, begin, end, x, branch, step=TRACKING_STEP):
 
 # HELD SAMPLES
 
-def tone(time, sign=1):
-    frequency = CYCLES / COUNT / PERIOD
-    return COMMON_MODE + sign * AMPLITUDE * np.sin(2 * np.pi * frequency * time)
+def tone(time, sign=1, cycles=CYCLES, count=COUNT, amplitude=AMPLITUDE):
+    frequency = cycles / count / PERIOD
+    return COMMON_MODE + sign * amplitude * np.sin(2 * np.pi * frequency * time)
 
 
-def held_samples(branch, opamp, clock, terms=(), vref=VREF):
-    """The tone bench's held differential samples, with the named error terms switched on."""
+def held(branch, opamp, clock, source_p, source_n, count, terms=(), vref=VREF):
+    """Held differential outputs of `count` holds with inputs source_p(t) and source_n(t)."""
     unknown = set(terms) - set(TERMS)
     if unknown:
         raise ValueError(f"unknown terms: {', '.join(sorted(unknown))}")
 
-    holds = START + (WARMUP + np.arange(COUNT) + 1) * PERIOD - PERIOD / 2
+    holds = START + (WARMUP + np.arange(count) + 1) * PERIOD - PERIOD / 2
     sampling = holds + clock.sample_delay_ns * 1e-9
     reading = holds + PERIOD / 2 - READ_BEFORE
     c1, c2, cf = branch.c1_pf, branch.c2_pf, branch.cf_pf
 
     # transfer-phase divider
-    transfer_p, transfer_n = tone(reading), tone(reading, -1)
+    transfer_p, transfer_n = source_p(reading), source_n(reading)
     if "switch" in terms:
         k_p, k_n = divider_at(branch, transfer_p), divider_at(branch, transfer_n)
     else:
@@ -187,11 +187,10 @@ def held_samples(branch, opamp, clock, terms=(), vref=VREF):
     # Tracking starts as clk rises, from the level that S1 left at x.
     if "tracking" in terms:
         begin = holds - PERIOD / 2
-        sampled_p = tracked(tone, begin, sampling, divider_at(branch, tone(begin)) * tone(begin), branch)
-        sampled_n = tracked(lambda t: tone(t, -1), begin, sampling,
-                            divider_at(branch, tone(begin, -1)) * tone(begin, -1), branch)
+        sampled_p = tracked(source_p, begin, sampling, divider_at(branch, source_p(begin)) * source_p(begin), branch)
+        sampled_n = tracked(source_n, begin, sampling, divider_at(branch, source_n(begin)) * source_n(begin), branch)
     else:
-        sampled_p, sampled_n = tone(sampling), tone(sampling, -1)
+        sampled_p, sampled_n = source_p(sampling), source_n(sampling)
 
     outp, outn = held_sides(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
 
@@ -209,6 +208,30 @@ def held_samples(branch, opamp, clock, terms=(), vref=VREF):
         outp, outn = with_gain(outp, vd, beta), with_gain(outn, vd, beta)
 
     return outp - outn
+
+
+def held_samples(branch, opamp, clock, terms=(), vref=VREF, cycles=CYCLES, count=COUNT, amplitude=AMPLITUDE):
+    """The held differential samples of a coherent tone (the tone bench's by default)."""
+    def source_p(time):
+        return tone(time, 1, cycles, count, amplitude)
+
+    def source_n(time):
+        return tone(time, -1, cycles, count, amplitude)
+
+    return held(branch, opamp, clock, source_p, source_n, count, terms, vref)
+
+
+def held_levels(branch, opamp, clock, differential, terms=TERMS, vref=VREF):
+    """Held differential outputs for static differential inputs around the common mode."""
+    differential = np.asarray(differential, dtype=float)
+
+    def source_p(time):
+        return COMMON_MODE + differential / 2 + 0 * time
+
+    def source_n(time):
+        return COMMON_MODE - differential / 2 + 0 * time
+
+    return held(branch, opamp, clock, source_p, source_n, differential.size, terms, vref)
 
 
 def term_figures(branch, opamp, clock, vref=VREF):

@@ -248,3 +248,29 @@ def test_mim_capacitance_at_tt(tmp_path):
     # the kit's cap_cmim is 1.5 fF/um2 at its typical corner
     assert capacitance[36.5e-6, 36.5e-6] == pytest.approx(1.5e-15 * 36.5 ** 2, rel=0.05)
     assert capacitance[10e-6, 10e-6] == pytest.approx(1.5e-15 * 100, rel=0.1)
+
+
+# TRANSIENT RETRY
+
+def test_a_stalled_transient_is_run_once_more_with_a_shunt(monkeypatch, tmp_path):
+    decks = []
+
+    def stalls_first(text, name, folder):
+        decks.append(text)
+        if len(decks) == 1:
+            raise SimulationError("stalled")
+        return "done"
+
+    monkeypatch.setattr(opamp_params, "run", stalls_first)
+    assert opamp_params.run_shunted("* deck\n.control\ntran 1n 10n\n.endc\n", "hold", tmp_path) == "done"
+    assert "option rshunt" not in decks[0]
+    assert decks[1] == "* deck\n.control\noption rshunt=1e12\ntran 1n 10n\n.endc\n"
+
+
+def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
+    def stalls(text, name, folder):
+        raise SimulationError("stalled")
+
+    monkeypatch.setattr(opamp_params, "run", stalls)
+    with pytest.raises(SimulationError):
+        opamp_params.run_shunted("* deck\n.control\ntran 1n 10n\n.endc\n", "hold", tmp_path)
