@@ -23,7 +23,7 @@ CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/ciesh.toml:clockgen \
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT := klayout -zz
 
-.PHONY: setup test check sim stimulus crossings layout extract plots records budget clean
+.PHONY: setup test check sim stimulus crossings layout extract plots records budget tables clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -95,6 +95,10 @@ records: extract
 # (make check), named by RUN
 budget:
 	$(PYTHON) -m model.budget $(RECORDS_DIR) build/signoff/ciesh "$(RUN)" doc/error_budget.md
+
+# the results tables of the datasheet and the README from the last make check, named by RUN
+tables:
+	$(PYTHON) -m model.tables build/signoff/ciesh "$(RUN)" doc/datasheet.md README.md
 
 crossings:
 	$(PYTHON) benches/crossings.py --schematic bias $(CROSSING_BENCHES)

@@ -76,7 +76,9 @@ say so and stand in ``signoff/pending``.
        not print.
      - minor
      - The noise row is the model's noise estimate, so a capacitor fault moves it.
-     - Not built yet: the fault entries stand in ``signoff/pending``.
+     - ``tests/faults/capacitor_slip.patch`` (every branch unit 11.76 um long), built through
+       ``make extract`` so that LVS still matches, caught by the noise row at ff_hot (217.9 uVrms).
+       The model's kT/C term moves with it.
    * - Offset over the mismatch run. cap_cmim draws 1 % per instance whatever its size, and each
        half multiplies the 0.3 V input common mode by its own C1/Cf, so single capacitors give
        6 mV sigma and the worst of 30 samples reaches about 15 mV.
@@ -210,3 +212,12 @@ drawn core and its faults are covered as follows.
        are gone, because the extractions carry them.
      - The routes subcircuit in ``circuits/ciesh.spice`` and the layout keys in
        ``signoff/ciesh.toml``.
+   * - The specification asks for an error budget (kT/C, finite gain, settling, feedthrough,
+       switch distortion) with the first step, and none existed. The op-amp's DC gain in the
+       README came from a run outside the benches.
+     - serious
+     - opamp_loop prints the gain over the swing, and the model makes the budget at every
+       corner from block runs at the same corner.
+     - The model bench (model_agreement at tt: 1.4 dB), ``make records`` and
+       ``doc/error_budget.md``. The model misses ff_hot by 12 dB, because it carries no leakage
+       at the virtual grounds (failure notes).

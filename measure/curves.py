@@ -67,6 +67,17 @@ def integrated_noise(frequency, density):
     return math.sqrt(total)
 
 
+def save(figure, path, *grids):
+    """Grid the given axes, then write the figure and free it."""
+    from matplotlib import pyplot
+
+    for axes in grids:
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def plot_main(plot, argv, name):
     """Command line of a curve plot: FOLDER IMAGE TITLE. A missing or garbled data file fails with a message."""
     if len(argv) != 4:

@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure.curves import plot_main, read_loop, unity_crossing
+from measure.curves import plot_main, read_loop, save, unity_crossing
 from measure.records import read_records, vector
 
 
@@ -48,11 +48,7 @@ def plot(folder, image_path, title):
     angle.set_ylim(-270, 30)
     angle.set_yticks(range(-270, 31, 45))
     angle.set_xlabel("frequency (Hz)")
-    for axes in (magnitude, angle):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image_path)
-    plt.close(figure)
+    save(figure, image_path, magnitude, angle)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure.curves import integrated_noise, plot_main, read_noise
+from measure.curves import integrated_noise, plot_main, read_noise, save
 
 
 def plot(folder, image_path, title):
@@ -27,10 +27,7 @@ def plot(folder, image_path, title):
     axes.set_title(f"{title}\n{total * 1e6:.1f} uVrms in all, integrated from {hold[0][0] / 1e3:.0f} kHz to {hold[0][-1] / 1e9:.0f} GHz",
                    fontsize=10)
     axes.legend(fontsize=8, loc="lower left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image_path)
-    plt.close(figure)
+    save(figure, image_path, axes)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure.curves import plot_main
+from measure.curves import plot_main, save
 from measure.records import RecordError, read_columns, read_records, vector
 from measure.settling import hold_figures
 
@@ -57,11 +57,7 @@ def plot(folder, image_path, title):
     error.set_ylabel("error (% of final value)")
     error.set_xlabel("time from the start of hold (ns)")
     error.legend(fontsize=8, loc="upper right")
-    for axes in (output, error):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image_path)
-    plt.close(figure)
+    save(figure, image_path, output, error)
 
 
 if __name__ == "__main__":

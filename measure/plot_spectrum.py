@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from measure.curves import save
 from measure.records import RecordError, read_records, scalar, vector
 from measure.spectrum import bin_power, harmonic_bins, tone_figures
 
@@ -31,9 +32,7 @@ def plot(record_path, image_path, title):
     axes.set_xlabel(f"bin of {samples.size} held samples (fs / {samples.size})")
     axes.set_ylabel("dBc")
     axes.set_title(f"{title}: THD {figures['thd_dbc']:.1f} dBc, SINAD {figures['sinad_db']:.1f} dB")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image_path)
+    save(figure, image_path, axes)
 
 
 def main(argv):

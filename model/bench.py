@@ -41,7 +41,7 @@ from model import charge
 from model.branch_params import NETS, branch_params
 from model.noise_terms import differential_uvrms, noise_terms
 from model.opamp_params import clock_params, opamp_params
-from model.spice import CPU_SECONDS, SimulationError, bench_deck, environment, prepare, run
+from model.spice import CPU_SECONDS, SimulationError, bench_deck, environment, prepare, report, run
 
 # the step bench's largest step, at 0.35 V common mode
 STEP_COMMON_MODE = 0.35
@@ -197,10 +197,7 @@ def main():
     parameters = {"branch": asdict(branch), "opamp": asdict(opamp), "clock": asdict(clock), "temp_c": temp_c}
     record = {"parameters": parameters, "figures": figures, "cpu_seconds": dict(CPU_SECONDS)}
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=str))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    for name, seconds in CPU_SECONDS.items():
-        print(f"model: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
+    report("model", figures.items(), ".4f")
     return 0
 
 

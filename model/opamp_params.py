@@ -12,7 +12,7 @@ from layout.netlist import ports, read
 from measure.gaps import clock_gaps, crossings, first_after, read_traces
 from measure.records import RecordError, read_records, scalar
 from model.capacitors import mim_capacitance, subcircuit_capacitors
-from model.spice import CPU_SECONDS, ROOT, SimulationError, bench_deck, environment, figures, prepare, run
+from model.spice import ROOT, SimulationError, bench_deck, environment, figures, prepare, report, run
 
 INPUT_LEVELS = (0.08, 0.13, 0.18, 0.23, 0.28, 0.33, 0.38, 0.43, 0.48, 0.53)
 HOLD_NS = 250.0
@@ -313,10 +313,7 @@ def main():
         print(f"opamp_params: {error}", file=sys.stderr)
         return 1
 
-    for name, value in printed_params(opamp, clock):
-        print(f"{name} = {value:.8g}")
-    for name, seconds in CPU_SECONDS.items():
-        print(f"opamp_params: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
+    report("opamp_params", printed_params(opamp, clock), ".8g")
     return 0
 
 

@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from measure.curves import save  # noqa: E402
 from measure.spectrum import bin_power, harmonic_bins, tone_figures  # noqa: E402
 from model import charge  # noqa: E402
 from model.bench import load  # noqa: E402
@@ -108,9 +109,7 @@ def main(argv):
     axis.set_ylabel("dBc")
     axis.set_title(f"Model, {LONG_COUNT} held samples, make records")
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "long_spectrum.png")
-    plt.close(figure)
+    save(figure, output / "long_spectrum.png", axis)
 
     figure, axis = plt.subplots(figsize=(8, 4.5), dpi=100)
     for corner, (inputs, inl) in curves.items():
@@ -119,9 +118,7 @@ def main(argv):
     axis.set_ylabel(f"INL (LSB of {BITS} bits)")
     axis.set_title("Model, slow ramp over the full scale, make records")
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "linearity.png")
-    plt.close(figure)
+    save(figure, output / "linearity.png", axis)
     return 0
 
 

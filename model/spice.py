@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,3 +94,11 @@ def bench_deck(bench, header, netlist, title=None):
         raise SimulationError(f"{bench}: no title line")
     head = [title or lines[0], f".include {header}", f".include {netlist}"]
     return "\n".join(head + lines[1:]) + "\n"
+
+
+def report(program, rows, form):
+    """Print each (name, value) as 'name = value' and the CPU time of every deck to stderr."""
+    for name, value in rows:
+        print(f"{name} = {value:{form}}")
+    for name, seconds in CPU_SECONDS.items():
+        print(f"{program}: {name} took {seconds:.1f} s of CPU", file=sys.stderr)

@@ -50,3 +50,21 @@ def test_missing_markers_fail(tmp_path):
     page.write_text("no markers\n")
     with pytest.raises(tables.TableError):
         tables.replace(page, "rows", "| new |", "run A")
+
+
+def test_areas_need_each_drawn_block_report(tmp_path):
+    (tmp_path / "ciesh").mkdir()
+    (tmp_path / "branch").mkdir()
+    (tmp_path / "branch" / "report.json").write_text('{"figures": {"branch.area_um2": 42553.1, "branch.wiring_fF": 1528.6}}')
+    with pytest.raises(tables.TableError):
+        tables.areas_table(tmp_path / "ciesh")
+    (tmp_path / "opamp").mkdir()
+    (tmp_path / "opamp" / "report.json").write_text('{"figures": {"opamp.area_um2": 45561.5, "opamp.wiring_fF": 973.3}}')
+    assert "| branch | 42 553 | 1 529 |" in tables.areas_table(tmp_path / "ciesh")
+
+
+def test_opamp_table_needs_every_corner(tmp_path):
+    (tmp_path / "opamp" / "spec").mkdir(parents=True)
+    (tmp_path / "opamp" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npm_reset,tt,74.2,deg,x\n")
+    with pytest.raises(tables.TableError):
+        tables.opamp_table(tmp_path / "ciesh")

@@ -218,3 +218,17 @@ A larger resistor moves the left-half-plane zero below the second pole, and the 
 ### Phase margin at the low-passives crossing
 
 `make crossings` on the extracted core found pm_reset at 52.0 deg (loop bench of the S/H) and 53.1 deg (opamp_loop) at slow silicon, 1.0 V and 125 C with low-valued passives, against 55 deg. Fast and hot at 1.0 V with low passives gave 55.1 and 56.1 deg. With the passives low, Cc and the nulling resistor are both about 10 % low, so the crossover rises while the zero falls back towards the second pole. The sweep above shows that a larger nulling resistor buys the margin but breaks the settling at ss_hot, and the output capacitor that sets the second pole also holds the noise row, which has 3 uV of margin at ff_hot. This is not mended yet and stands in the pending list.
+
+## Model of errors and noise
+
+### Settling term from the step's slopes
+
+The first model took its settling term from a single pole at 1/(2 pi beta fu) with the unity-gain frequency of opamp_loop, and from slewing at the steepest slopes that opamp_slew reads over 1 ns (55.7 V/us rising at tt). It gave -89.6 dBc at tt against -93.0 dBc on the transistors, 3.4 dB apart, because its settling term (-95.9 dBc) added in phase with the finite-gain term (-94.0 dBc). The slopes of a 0.5 V hold step are those of a linear two-pole response, not a slew limit, and the single pole leaves 0.12 % of the full-scale step at the read instant, where the step bench finds 0.011 %. The THD's settling term now comes from the op-amp's residual at the read instant against a settled hold, both measured over the swing in the op-amp's block run (-124 dBc at tt), and the model then gives -94.4 dBc. The single-pole estimate stays as the model's settling figure for the full-scale step, which it bounds from above.
+
+### Op-amp hold transient at the extreme corners
+
+The model's hold transient of the op-amp with half a branch stalled at the phase edge at ss_cold and ff_hot with the 1 MH DC path of the op-amp bench and the default gmin. With 1 kH and gmin at 1e-15 S it ran there but stalled at its first step at ff_cold, where it needs a DC path on every node. The deck now runs with 1 kH and 1e-15 S, and a run that stalls is repeated once with 1 Tohm from every node to ground (model/opamp_params.py). opamp_slew.sp needs the same repeat at ff_cold.
+
+### THD at ff_hot
+
+The model gives -94.6 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin.
