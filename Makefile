@@ -31,10 +31,15 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The kit's PCell library writes its preprocessed modules into the temp folder under fixed names
+# and removes them after loading, so two KLayout runs at once (the faults build their copies in
+# parallel) delete each other's files. Each run gets a temp folder of its own.
 layout:
 	mkdir -p build/gds
 	for cell in $(DRAWN); do \
-		$(KLAYOUT) -r layout/$$cell.py -rd output=build/gds/$$cell.gds || exit 1; \
+		scratch=$$(mktemp -d) || exit 1; \
+		TMPDIR=$$scratch $(KLAYOUT) -r layout/$$cell.py -rd output=build/gds/$$cell.gds; status=$$?; \
+		rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # Magic writes every finger as a device of its own, so the extraction is merged to one device per
@@ -50,8 +55,10 @@ extract: layout
 # bench that fails leaves no old data for its plot to read.
 plots: extract
 	for cell in $(DRAWN); do \
-		$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png \
-			-rd width=900 -rd height=700 || exit 1; \
+		scratch=$$(mktemp -d) || exit 1; \
+		TMPDIR=$$scratch $(KLAYOUT) -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png \
+			-rd width=900 -rd height=700; status=$$?; \
+		rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
 	done
 	rm -rf $(CURVE_DIR)
 	for bench in $(CURVE_BENCHES); do \

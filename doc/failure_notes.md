@@ -232,3 +232,7 @@ The model's hold transient of the op-amp with half a branch stalled at the phase
 ### THD at ff_hot
 
 The model gives -94.6 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin.
+
+### Two layout builds at once
+
+With the capacitor slip as a second fault of signoff/ciesh.toml that rebuilds the layout, signoff built both faulted copies at once, and one KLayout run failed with "no PCell cmim in SG13_dev". The kit's PCell library writes each preprocessed module to the temp folder under a fixed name and deletes it after loading, so the two runs removed each other's files. `make layout` and `make plots` now give every KLayout run a temp folder of its own.
