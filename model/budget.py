@@ -24,8 +24,11 @@ The terms add as follows. THD is set by the op-amp's finite gain over the output
 the other distortion terms lie 25 dB or more below it at tt (see the model bench's docstring for
 each corner). The op-amp's noise in hold is the largest noise term at every corner. Feedthrough
 is the lag of the C2 path behind C1 at the tone, k omega Ron C2, which equation (1) does not
-cancel. The model's settling estimate from the unity-gain frequency and the slopes bounds the
-error from above, while the op-amp's residual at the read instant is what its block run leaves.
+cancel. Neither settling figure of the model is a good guide to the step bench's. The estimate
+with slewing and a linear tail treats the op-amp as one pole at beta fu and the slopes of
+opamp_slew as slew limits, and it lies between 0.4 and 50 times the row's figure over the
+corners. The op-amp's residual is read against a settled hold 250 ns long, so it also holds the
+slow tail that the step bench fits as droop. Only the residual enters the THD.
 """
 
 # (label, source, figure in model.json, format) or (label, source, row of values.csv, format)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from layout.netlist import ports, read
+from layout.netlist import number, ports, read
 from measure.gaps import clock_gaps, crossings, first_after, read_traces
 from measure.records import RecordError, read_records, scalar
 from model.capacitors import mim_capacitance, subcircuit_capacitors
@@ -20,6 +20,7 @@ SETTLE_NS = 46.3  # settle_ns of the clock generator at tt, for a call without i
 SWITCH_LEVEL = 0.25
 READ_MARGIN_NS = 0.5
 STEP_NS = 0.2
+EDGE_NS = 0.4
 HOLD_SIGNALS = ("out", "g", "inp", "phi2d")
 GAIN_LEVELS = {0.28: "dc_gain_028_db", 0.48: "dc_gain_048_db", 0.68: "dc_gain_068_db"}
 LOOP_FIGURES = ("unity_gain_mhz", "reset_crossover_mhz", "input_cap_pf", "noise_density_nv", "gm1_ms",
@@ -97,7 +98,9 @@ def hold_circuit():
     """benches/opamp_alone.spice with the hold left open to the end of the transient.
 
     Only the first edge of each phase source is kept, because the bench's own timing returns to
-    reset at 90 ns and phi2d already falls at 89.4 ns.
+    reset at 90 ns and phi2d already falls at 89.4 ns. Each edge takes EDGE_NS, near the clock
+    generator's own edges, because with the bench's 0.1 ns edges the transient stalled at the
+    phase edge at tt on the extraction whatever its gmin.
     """
     text = (ROOT / "benches" / "opamp_alone.spice").read_text()
     for phase in ("phi1", "phi2", "phi2d"):
@@ -108,6 +111,8 @@ def hold_circuit():
         points = found.group(2).split()
         if len(points) < 6:
             raise SimulationError(f"benches/opamp_alone.spice: {phase} has no edge")
+        start = number(points[2])
+        points[4] = f"{(start * 1e9 + EDGE_NS):.4g}n"
         text = text[:found.start()] + found.group(1) + " ".join(points[:6]) + ")" + text[found.end():]
     return text
 

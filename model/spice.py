@@ -52,7 +52,8 @@ def run(text, name, folder):
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name} ran out of time, see {log}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + spent
     printed = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"{name} failed, see {log}")

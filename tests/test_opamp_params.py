@@ -25,9 +25,9 @@ def test_bench_deck_keeps_one_title_and_the_bench_text():
 
 def test_hold_circuit_keeps_only_the_start_of_the_hold():
     text = opamp_params.hold_circuit()
-    assert "Vphi1_edges phi1_source phi1_level pwl(0 0 40n 0 40.1n {-vdd})" in text
-    assert "Vphi2_edges phi2_source phi2_level pwl(0 0 40.4n 0 40.5n {vdd})" in text
-    assert "Vphi2d_edges phi2d_source phi2d_level pwl(0 0 41.4n 0 41.5n {vdd})" in text
+    assert "Vphi1_edges phi1_source phi1_level pwl(0 0 40n 0 40.4n {-vdd})" in text
+    assert "Vphi2_edges phi2_source phi2_level pwl(0 0 40.4n 0 40.8n {vdd})" in text
+    assert "Vphi2d_edges phi2d_source phi2d_level pwl(0 0 41.4n 0 41.8n {vdd})" in text
     assert "89.4n" not in text and "90.5n" not in text
     assert "Xdut inp forward out g vref phi1 phi2 vbp vbp_load vdd vss opamp" in text
 

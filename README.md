@@ -30,9 +30,9 @@ The thd row binds on the extracted core, and tone ran both extracted blocks at e
 
 model/ is a model of the errors and noise of the S/H. model/charge.py holds equation (1) of the cross-coupled branch with its error terms: the op-amp's finite gain and its residual at the read instant over the output swing, a settling estimate with slewing and a linear tail, the S1 divider k over the swing, the tracking of x through R, and the feedthrough k (C1 - C2)/Cf, where C2 reaches the virtual ground through two switches and so lags C1 by about omega Ron C2 at the tone. model/noise_terms.py holds kT/C and the op-amp's noise in both phases. The `model` bench (python3 -m model.bench) takes the parameters from block runs at its corner through signoff's netlist, so the drawn blocks come in extracted: the op-amp with half a branch as its load (hold transfer over the swing, settled and at the read instant, the opamp_loop and opamp_slew figures, Cc read from the netlist), the branch alone (C1, C2 and Cf from the netlist with the kit's unit capacitance at the corner, R and S1 over the swing, the capacitance at x, the C1 and C2 paths at the tone), and the clock generator's delays. It then runs its own tone on the whole S/H and the branch alone with and without C2.
 
-At tt the THD is set by the op-amp's gain over the output swing in hold, with the pull-up AC-coupled (class AB). The model gives -94.4 dBc and the transistors -93.0 dBc, 1.4 dB apart (model_agreement, within 3 dB). The feedthrough of the branch alone is -73.5 dB in the model and -74.6 dB on the transistors, and without C2 both give -35.9 dB, which is 20 log k with k = 0.016. The model bench's docstring says which term sets the THD at each corner and how that was shown. At ff_hot the model is 12 dB too optimistic, because it carries no leakage of the off switches at the virtual grounds. doc/error_budget.md lists every term at every corner beside the transistor figures of the same rows, and doc/long_records.md has a 4096-sample spectrum and the linearity over a slow ramp from the model at every corner.
+At tt the THD is set by the op-amp's gain over the output swing in hold, with the pull-up AC-coupled (class AB). In the model bench's run of `make records` on the extracted core, the model gives -94.4 dBc and the transistors -93.0 dBc, 1.4 dB apart (model_agreement, within 3 dB). The feedthrough of the branch alone is -73.5 dB in the model and -74.6 dB on the transistors, and without C2 both give -35.9 dB, which is 20 log k with k = 0.016. The model bench's docstring says which term sets the THD at each corner and how that was shown. At ff_hot the model is 12 dB too optimistic, because it carries no leakage of the off switches at the virtual grounds. doc/error_budget.md lists every term at every corner beside the transistor figures of the same rows, and doc/long_records.md has a 4096-sample spectrum and the linearity over a slow ramp from the model at every corner.
 
-The capacitor slip planted in the branch netlist (every unit 11.76 um long instead of 15.76 um) reaches the extraction through the layout script's sizes, so LVS still matches. It moves the model's kT/C term, and the noise row catches it at ff_hot (217.9 uVrms against 200).
+The capacitor slip planted in the branch netlist (every unit 11.76 um long instead of 15.76 um) reaches the extraction through the layout script's sizes, so LVS still matches. It moves the model's kT/C term, and in the faults check of the Results run the noise row catches it at ff_hot (217.9 uVrms against 200).
 
 ## Drawn core
 
@@ -93,7 +93,7 @@ Plain ngspice decks under benches/, except noise and model, which are commands. 
 | offset | offset_mv, signed (inputs at the common mode, 4 cycles) | 17 s per sample |
 | loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 7 s |
 | noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 5 s |
-| model | thd_model_dbc, thd_transistor_dbc, thd_error_db, each THD term, gain_error_pct, settling_model_pct, settling_opamp_pct, ft_model_db, ft_branch_db, ft_no_c2_db, ft_no_c2_branch_db, the noise terms (command; signoff runs it at tt, where its row is, and `make records` at every corner) | 178 s |
+| model | thd_model_dbc, thd_transistor_dbc, thd_error_db, each THD term, gain_error_pct, settling_model_pct, settling_opamp_pct, ft_model_db, ft_branch_db, ft_no_c2_db, ft_no_c2_branch_db, the noise terms (command; signoff runs it at tt, where its row is, and `make records` at every corner) | 164 s |
 | opamp_loop (signoff/opamp.toml) | pm_reset_deg and reset_crossover_mhz of one op-amp in its reset with the branch half as its load; dc_gain_028_db, dc_gain_048_db, dc_gain_068_db and unity_gain_mhz in hold; input_cap_pf; noise_density_nv at 10 MHz with gm1_ms and noise_factor (vn^2 gm1 / 4kT, gm1 of one input device) | 13 s |
 | opamp_slew (signoff/opamp.toml) | slew_rise_v_us and slew_fall_v_us of the same op-amp and load over a hold and the next reset | 12 s |
 | power | power_mw (supply current over 10 cycles of the tone) | 49 s |

@@ -223,7 +223,7 @@ A larger resistor moves the left-half-plane zero below the second pole, and the 
 
 ### Settling term from the step's slopes
 
-The first model took its settling term from a single pole at 1/(2 pi beta fu) with the unity-gain frequency of opamp_loop, and from slewing at the steepest slopes that opamp_slew reads over 1 ns (55.7 V/us rising at tt). It gave -89.6 dBc at tt against -93.0 dBc on the transistors, 3.4 dB apart, because its settling term (-95.9 dBc) added in phase with the finite-gain term (-94.0 dBc). The slopes of a 0.5 V hold step are those of a linear two-pole response, not a slew limit, and the single pole leaves 0.12 % of the full-scale step at the read instant, where the step bench finds 0.011 %. The THD's settling term now comes from the op-amp's residual at the read instant against a settled hold, both measured over the swing in the op-amp's block run (-124 dBc at tt), and the model then gives -94.4 dBc. The single-pole estimate stays as the model's settling figure for the full-scale step, which it bounds from above.
+The first model took its settling term from a single pole at 1/(2 pi beta fu) with the unity-gain frequency of opamp_loop, and from slewing at the steepest slopes that opamp_slew reads over 1 ns (55.7 V/us rising at tt). It gave -89.6 dBc at tt against -93.0 dBc on the transistors, 3.4 dB apart, because its settling term (-95.9 dBc) added in phase with the finite-gain term (-94.0 dBc). The slopes of a 0.5 V hold step are those of a linear two-pole response, not a slew limit, and the single pole leaves 0.12 % of the full-scale step at the read instant, where the step bench finds 0.011 %. The THD's settling term now comes from the op-amp's residual at the read instant against a settled hold, both measured over the swing in the op-amp's block run (-124 dBc at tt), and the model then gives -94.4 dBc. The single-pole estimate stays as the model's settling figure for the full-scale step, for comparison only, because over the corners it lies between 0.4 and 50 times the step bench's figure.
 
 ### Op-amp hold transient at the extreme corners
 
