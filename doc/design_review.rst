@@ -218,6 +218,6 @@ drawn core and its faults are covered as follows.
      - serious
      - opamp_loop prints the gain over the swing, and the model makes the budget at every
        corner from block runs at the same corner.
-     - The model bench (model_agreement at tt: 1.4 dB), ``make records`` and
+     - The model bench (model_agreement at tt: 1.5 dB), ``make records`` and
        ``doc/error_budget.md``. The model misses ff_hot by 12 dB, because it carries no leakage
        at the virtual grounds (failure notes).

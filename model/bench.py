@@ -11,14 +11,14 @@ What sets the THD at each corner, with branch and opamp extracted (model bench u
   HD3 in phase opposition to the cube of the fundamental, and the transistor tone has -93.0 dBc
   THD with HD3 at -94.8 dBc, 202 degrees from the cube. Halving the tone's amplitude in a one-off
   run lowered the transistor HD3 by 9.6 dB, near the 12 dB of a cubic. The settling residual
-  (-124 dBc), tracking (-123 dBc) and S1 (-217 dBc) terms lie far below. The same gain curve taken
+  (-121 dBc), tracking (-123 dBc) and S1 (-217 dBc) terms lie far below. The same gain curve taken
   from the AC gain at the DC operating point, where the pull-up sits on its bias resistor (class
   A), would give -90.2 dBc.
 * ss_cold and ff_cold: the finite gain again, -89.8 and -96.8 dBc against -89.2 and -95.0 dBc.
-* ss_hot: the finite gain (-82.3 dBc) and the op-amp's residual at the read instant (-84.5 dBc)
-  add in phase to -77.7 dBc, against -78.2 dBc. The output reaches 0.77 V there, where the
+* ss_hot: the finite gain (-82.3 dBc) and the op-amp's residual at the read instant (-84.2 dBc)
+  add in phase to -77.5 dBc, against -78.2 dBc. The output reaches 0.77 V there, where the
   gain falls.
-* ff_hot: none of the model's terms. The model gives -94.6 dBc (the gain term at -89.9 dBc,
+* ff_hot: none of the model's terms. The model gives -94.4 dBc (the gain term at -89.9 dBc,
   partly cancelled by the residual), the transistors -82.5 dBc. The charge that leaks into the
   virtual grounds through the off reset switches during each hold is one share: integrated over
   each hold of the ff_hot tone in a one-off run, through the island cuts of the noise command, it

@@ -20,9 +20,10 @@ its 20 mismatch samples.
 
 {table}
 
-The terms add as follows. THD is set by the op-amp's finite gain over the output swing, and
-the other distortion terms lie 25 dB or more below it at tt (see the model bench's docstring for
-each corner). The op-amp's noise in hold is the largest noise term at every corner. Feedthrough
+The terms add as follows. THD is set by the op-amp's finite gain over the output swing at every
+corner but ff_hot, joined by the op-amp's residual at ss_hot, and the other distortion terms lie
+25 dB or more below it at tt. At ff_hot the model misses the transistors by 12 dB, because it
+carries no leakage into the virtual grounds (see the model bench's docstring). The op-amp's noise in hold is the largest noise term at every corner. Feedthrough
 is the lag of the C2 path behind C1 at the tone, k omega Ron C2, which equation (1) does not
 cancel. Neither settling figure of the model is a good guide to the step bench's. The estimate
 with slewing and a linear tail treats the op-amp as one pole at beta fu and the slopes of
@@ -49,7 +50,7 @@ LINES = [
     ("THD, all terms (dBc)", "model", "thd_model_dbc", "{:.1f}"),
     ("THD, model bench's tone (dBc)", "extracted", "thd_transistor_dbc", "{:.1f}"),
     ("THD row (dBc)", "extracted", "row:thd", "{:.1f}"),
-    ("Model against transistors (dB)", "model", "thd_error_db", "{:.1f}"),
+    ("Model against transistors (dB)", "model against extracted", "thd_error_db", "{:.1f}"),
     ("Feedthrough, k (C1 - C2 path)/Cf (dB)", "model", "ft_model_db", "{:.1f}"),
     ("Feedthrough, branch alone (dB)", "extracted", "ft_branch_db", "{:.1f}"),
     ("Feedthrough row, worst of 20 samples (dB)", "extracted", "row:feedthrough", "{:.1f}"),

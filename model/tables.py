@@ -35,7 +35,7 @@ def read_rows(root):
 
 
 def read_values(path):
-    """{row: {corner: [values]}}, mismatch samples kept under their corner."""
+    """{row: {corner: [values]}}, mismatch samples and repeated readings kept under their corner."""
     values = {}
     try:
         with open(path, newline="") as handle:
@@ -81,7 +81,7 @@ def status(row, least):
 
 
 def describe(row):
-    return row.get("about", row["name"]).split(";")[0]
+    return (row.get("about") or row.get("reason") or row["name"]).split(";")[0]
 
 
 def datasheet_table(rows, values):
@@ -100,7 +100,8 @@ def datasheet_table(rows, values):
                 cells.append(f"{here[0]:.4g}")
             else:
                 least = min(here, key=lambda value: margin(row, value))
-                cells.append(f"{least:.4g} ({len(here)} samples)")
+                kind = "samples" if "samples" in row else "readings"
+                cells.append(f"{least:.4g} (worst of {len(here)} {kind})")
         least, _, _ = worst(row, found)
         lines.append(f"| {describe(row)} ({row['name']}) | {limit(row)} | " + " | ".join(cells)
                      + f" | {least:.3g} {row['unit']} | {status(row, least)} | {SOURCES.get(row['name'], EXTRACTED)} |")

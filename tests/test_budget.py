@@ -33,7 +33,7 @@ def test_budget_names_its_run_and_marks_each_source(tmp_path):
     assert "the CI run of today" in text
     row = next(line for line in text.splitlines() if line.startswith("| THD row"))
     assert row.split(" | ")[1] == "extracted" and "-78.2" in row
-    assert all(line.split(" | ")[1] in ("model", "extracted") for line in text.splitlines()
+    assert all(line.split(" | ")[1] in ("model", "extracted", "model against extracted") for line in text.splitlines()
                if line.startswith("| ") and not line.startswith("| Term"))
 
 

@@ -223,7 +223,7 @@ A larger resistor moves the left-half-plane zero below the second pole, and the 
 
 ### Settling term from the step's slopes
 
-The first model took its settling term from a single pole at 1/(2 pi beta fu) with the unity-gain frequency of opamp_loop, and from slewing at the steepest slopes that opamp_slew reads over 1 ns (55.7 V/us rising at tt). It gave -89.6 dBc at tt against -93.0 dBc on the transistors, 3.4 dB apart, because its settling term (-95.9 dBc) added in phase with the finite-gain term (-94.0 dBc). The slopes of a 0.5 V hold step are those of a linear two-pole response, not a slew limit, and the single pole leaves 0.12 % of the full-scale step at the read instant, where the step bench finds 0.011 %. The THD's settling term now comes from the op-amp's residual at the read instant against a settled hold, both measured over the swing in the op-amp's block run (-124 dBc at tt), and the model then gives -94.4 dBc. The single-pole estimate stays as the model's settling figure for the full-scale step, for comparison only, because over the corners it lies between 0.4 and 50 times the step bench's figure.
+The first model took its settling term from a single pole at 1/(2 pi beta fu) with the unity-gain frequency of opamp_loop, and from slewing at the steepest slopes that opamp_slew reads over 1 ns (55.7 V/us rising at tt). It gave -89.6 dBc at tt against -93.0 dBc on the transistors, 3.4 dB apart, because its settling term (-95.9 dBc) added in phase with the finite-gain term (-94.0 dBc). The slopes of a 0.5 V hold step are those of a linear two-pole response, not a slew limit, and the single pole leaves 0.12 % of the full-scale step at the read instant, where the step bench finds 0.011 %. The THD's settling term now comes from the op-amp's residual at the read instant against a settled hold, both measured over the swing in the op-amp's block run (-121 dBc at tt), and the model then gives -94.5 dBc. The single-pole estimate stays as the model's settling figure for the full-scale step, for comparison only, because over the corners it lies between 0.4 and 50 times the step bench's figure.
 
 ### Op-amp hold transient at the extreme corners
 
@@ -231,7 +231,7 @@ The model's hold transient of the op-amp with half a branch stalled at the phase
 
 ### THD at ff_hot
 
-The model gives -94.6 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin.
+The model gives -94.4 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin.
 
 ### Two layout builds at once
 

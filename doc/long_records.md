@@ -13,11 +13,11 @@ written as such.
 
 | Corner | THD (dBc) | SFDR (dB) | Largest INL (LSB) | Gain error (%) | THD | Linearity |
 |---|---|---|---|---|---|---|
-| tt | -94.4 | 94.4 | 0.015 | 0.509 | met | met |
-| ss_cold | -89.0 | 89.0 | 0.028 | 0.498 | met | met |
-| ss_hot | -77.6 | 77.6 | 0.105 | 0.719 | met | met |
+| tt | -94.5 | 94.5 | 0.015 | 0.509 | met | met |
+| ss_cold | -89.0 | 89.0 | 0.029 | 0.498 | met | met |
+| ss_hot | -77.5 | 77.5 | 0.107 | 0.720 | met | met |
 | ff_cold | -97.4 | 97.4 | 0.011 | 0.439 | met | met |
-| ff_hot | -94.6 | 94.6 | 0.015 | 0.721 | met | met |
+| ff_hot | -94.4 | 94.4 | 0.015 | 0.720 | met | met |
 
 ![Long spectrum](long_spectrum.png)
 
