@@ -43,9 +43,10 @@ from model.noise_terms import differential_uvrms, noise_terms
 from model.opamp_params import clock_params, opamp_params
 from model.spice import CPU_SECONDS, SimulationError, bench_deck, environment, prepare, report, run
 
-# the step bench's largest step, at 0.35 V common mode
+# the step bench's full-scale inputs per side, at 0.35 V common mode
 STEP_COMMON_MODE = 0.35
 STEP_AMPLITUDE = 0.2
+STEP_INPUTS = np.array([STEP_COMMON_MODE + STEP_AMPLITUDE, STEP_COMMON_MODE - STEP_AMPLITUDE])
 VREF = charge.VREF
 
 
@@ -93,16 +94,14 @@ def settling_pct(branch, opamp, clock):
     tau = charge.time_constant(beta, opamp.unity_gain_mhz * 1e6)
     rates = opamp.slew_rise_v_us * 1e6, opamp.slew_fall_v_us * 1e6
     time = clock.settle_ns * 1e-9
-    steps = np.array([STEP_COMMON_MODE + STEP_AMPLITUDE, STEP_COMMON_MODE - STEP_AMPLITUDE])
-    left = charge.settling_error(steps, tau, *rates, time)
+    left = charge.settling_error(STEP_INPUTS, tau, *rates, time)
     return 100 * abs(left[0] - left[1]) / (2 * STEP_AMPLITUDE)
 
 
 def settling_opamp_pct(branch, opamp):
     """The same step from the op-amp's residual at the read instant, measured in its block run."""
     beta = charge.feedback_factor(branch, opamp)
-    outputs = VREF + np.array([STEP_COMMON_MODE + STEP_AMPLITUDE, STEP_COMMON_MODE - STEP_AMPLITUDE])
-    left = charge.residual(opamp)(outputs) / beta
+    left = charge.residual(opamp)(VREF + STEP_INPUTS) / beta
     return 100 * abs(left[0] - left[1]) / (2 * STEP_AMPLITUDE)
 
 

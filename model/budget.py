@@ -1,12 +1,12 @@
 """Writes the error budget: the model's terms at every corner beside the transistor figures of the
 same rows from a signoff run of signoff/ciesh.toml."""
 
-import csv
 import json
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+from model.tables import CORNERS, TableError, read_values
+
 
 HEADER = """# Error budget
 
@@ -68,17 +68,11 @@ def read_rows(path):
 
     The largest is the worst for every row that the budget reads (thd, settling, feedthrough, noise).
     """
-    values = {}
     try:
-        with open(path, newline="") as handle:
-            for entry in csv.DictReader(handle):
-                corner = entry["where"].split(" sample")[0].split("_sample")[0]
-                value = float(entry["value"])
-                key = (entry["row"], corner)
-                values[key] = max(values.get(key, value), value)
-    except (OSError, KeyError, ValueError) as error:
-        raise BudgetError(f"{path}: {error}") from error
-    return values
+        values = read_values(path)
+    except TableError as error:
+        raise BudgetError(str(error)) from error
+    return {(row, corner): max(found) for row, corners in values.items() for corner, found in corners.items()}
 
 
 def read_model(folder):

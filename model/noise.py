@@ -19,15 +19,12 @@ the simulated netlist (gates, wiring, junctions of the switches that stay off) w
 them. The cut switch's own island-side terminal charge stays outside the cut.
 """
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 from layout.netlist import logical_lines
 from layout.parallel import MOS_MODELS
-from model.spice import ROOT, spiceinit
+from model.spice import ROOT, environment, prepare, run
 
 HOLD_OUTPUT = 0.48
 BAND = "dec 20 10k 10G"
@@ -126,18 +123,12 @@ def cut_islands(text, cell, islands):
 
 
 def run_deck(text, name, folder, pattern):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, timeout=600)
+    printed = run(text, name, folder)
     values = {}
-    printed = log.read_text()
     for key in pattern:
         found = re.findall(rf"^{key} (\S+)$", printed, re.MULTILINE)
-        if result.returncode != 0 or len(found) != 1:
-            raise RuntimeError(f"{name} failed, see {log}")
+        if len(found) != 1:
+            raise RuntimeError(f"{name} failed, see {folder}/{name}.log")
         value = float(found[0])
         if not value > 0:
             raise RuntimeError(f"{name}: {key} is {value}")
@@ -145,13 +136,18 @@ def run_deck(text, name, folder, pattern):
     return values
 
 
-def reset_noise(folder, header, netlist, band=BAND):
+def cut_netlist(folder, netlist):
+    """The netlist with every island of ISLANDS cut, written beside the decks."""
     text = netlist.read_text()
     for cell, islands in ISLANDS.items():
         text = cut_islands(text, cell, islands)
     cut = folder / "cells_cut.spice"
     cut.write_text(text)
-    deck = DECK.format(phase="reset", header=header, netlist=cut, root=ROOT, charge=CHARGE,
+    return cut
+
+
+def reset_noise(folder, header, netlist, band=BAND):
+    deck = DECK.format(phase="reset", header=header, netlist=cut_netlist(folder, netlist), root=ROOT, charge=CHARGE,
                        analysis=RESET.format(band=band))
     values = run_deck(deck, "noise_reset", folder, ["charge_gain", "noise_total reset"])
     return values["noise_total reset"] / values["charge_gain"]
@@ -165,13 +161,11 @@ def hold_noise(folder, header, netlist, band=BAND):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        (folder / ".spiceinit").write_text(spiceinit(header))
+        folder, header, netlist = environment()
+        prepare(folder, header)
         reset = reset_noise(folder, header, netlist)
         hold = hold_noise(folder, header, netlist)
-    except (KeyError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 

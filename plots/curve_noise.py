@@ -2,7 +2,7 @@ import sys
 
 from measure.curves import integrated_noise, read_noise
 from measure.records import RecordError
-from model.noise import BAND, CHARGE, DECK, HOLD, HOLD_OUTPUT, ISLANDS, RESET, cut_islands
+from model.noise import BAND, CHARGE, DECK, HOLD, HOLD_OUTPUT, RESET, cut_netlist
 from model.spice import ROOT, SimulationError, environment, prepare, run
 
 # Each noise run leaves its density in the plot before the totals, and the plot numbers depend on
@@ -23,13 +23,8 @@ def main():
         folder, header, netlist = environment()
         prepare(folder, header)
 
-        text = netlist.read_text()
-        for cell, islands in ISLANDS.items():
-            text = cut_islands(text, cell, islands)
-        cut = folder / "cells_cut.spice"
-        cut.write_text(text)
         analysis = RESET.format(band=BAND) + RESET_SPECTRUM
-        run(DECK.format(phase="reset", header=header, netlist=cut, root=ROOT, charge=CHARGE, analysis=analysis),
+        run(DECK.format(phase="reset", header=header, netlist=cut_netlist(folder, netlist), root=ROOT, charge=CHARGE, analysis=analysis),
             "noise_reset", folder)
 
         analysis = HOLD.format(level=HOLD_OUTPUT, band=BAND) + HOLD_SPECTRUM

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from model import noise
+from model.spice import spiceinit
 
 CASES = Path(__file__).parent / "cases"
 
@@ -15,7 +16,7 @@ def header(tmp_path, kit):
 
 
 def test_spiceinit_loads_the_kit_models(tmp_path):
-    lines = noise.spiceinit(header(tmp_path, "kit")).splitlines()
+    lines = spiceinit(header(tmp_path, "kit")).splitlines()
     assert f"osdi {CASES / 'kit' / 'osdi' / 'psp103.osdi'}" in lines
     assert "set num_threads=1" in lines
     assert any(line.startswith("setcs sourcepath") and str(noise.ROOT) in line for line in lines)
@@ -23,12 +24,12 @@ def test_spiceinit_loads_the_kit_models(tmp_path):
 
 def test_spiceinit_fails_without_compiled_models(tmp_path):
     with pytest.raises(RuntimeError):
-        noise.spiceinit(header(tmp_path, "kit_without_models"))
+        spiceinit(header(tmp_path, "kit_without_models"))
 
 
 def test_spiceinit_fails_without_mos_library():
     with pytest.raises(RuntimeError):
-        noise.spiceinit(CASES / "header_without_mos.spice")
+        spiceinit(CASES / "header_without_mos.spice")
 
 
 def test_command_fails_without_sign_off_environment(monkeypatch, capsys):
@@ -93,7 +94,7 @@ def frozen_charge(tmp_path, gate):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     path = tmp_path / "header.spice"
     path.write_text(f".lib {kit}/cornerMOSlv.lib mos_tt\n.temp 27\n")
-    (tmp_path / ".spiceinit").write_text(noise.spiceinit(path))
+    (tmp_path / ".spiceinit").write_text(spiceinit(path))
     cell = noise.cut_islands(CELL.format(gate=gate), "cell", [("island_charge", ("g",))])
     deck = f"""* island charge test
 .include {path}
