@@ -1,4 +1,4 @@
-* Ciesh settling of alternating full-scale samples at 0.35 V common mode
+* Ciesh settling of full-scale steps after runs of the other sign at 0.35 V common mode
 .include circuits/ciesh.spice
 .include benches/harness.spice
 .include benches/step_stimulus.spice
@@ -8,7 +8,7 @@ save outp outn
 tran 0.1n $&stop 0 0.2n
 let difference = v(outp) - v(outn)
 wrdata step.trace difference
-echo "hold1 $&hold1_read $&hold1_start $&hold1_stop" > step.holds
-echo "hold2 $&hold2_read $&hold2_start $&hold2_stop" >> step.holds
+echo "step1 $&step1_read $&step1_final $&step1_start $&step1_stop" > step.holds
+echo "step2 $&step2_read $&step2_final $&step2_start $&step2_stop" >> step.holds
 .endc
 .end

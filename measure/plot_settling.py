@@ -1,4 +1,4 @@
-"""Plots the differential held output over the first stretched hold of the step bench."""
+"""Plots the differential held output over the hold of the step bench's +FS step."""
 
 import sys
 
@@ -9,8 +9,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure.curves import plot_main, save
-from measure.records import RecordError, read_columns, read_records, vector
-from measure.settling import hold_figures
+from measure.records import read_columns
+from measure.settling import final_value, read_steps, step_error
 
 HOLD = 50e-9
 BAND_PCT = 0.1
@@ -20,21 +20,21 @@ LEAD = HOLD - 0.5e-9
 
 
 def plot(folder, image_path, title):
-    hold = vector(read_records(folder / "step.holds"), "hold1")
-    if len(hold) != 3:
-        raise RecordError("hold1 needs read, fit start and fit stop")
-    read, fit_start, fit_stop = hold
+    steps = read_steps(folder / "step.holds")
+    if not steps:
+        raise ValueError("step.holds has no step")
+    read, final_read, fit_start, fit_stop = steps[0]
     time, value = (np.asarray(column) for column in read_columns(folder / "step.trace"))
-    error_pct, droop = hold_figures(time, value, read, fit_start, fit_stop)
+    error_pct, droop = step_error(time, value, read, final_read, fit_start, fit_stop)
 
-    window = (time >= fit_start) & (time <= fit_stop)
-    slope, intercept = np.polyfit(time[window], value[window], 1)
+    # the final value, with its droop, moved to the step sample's hold
+    final_at_read, slope = final_value(time, value, final_read, fit_start, fit_stop)
     begin = read - LEAD
     shown = (time >= begin - 2e-9) & (time <= read + 10e-9)
     if shown.sum() < 10:
         raise ValueError("the trace does not cover the hold")
     when = time[shown]
-    final = slope * when + intercept
+    final = final_at_read + slope * (when - read)
     deviation = 100 * (value[shown] - final) / abs(final)
     held = np.interp(read, time, value)
     nanoseconds = 1e9 * (when - begin)
@@ -43,12 +43,12 @@ def plot(folder, image_path, title):
     figure, (output, error) = plt.subplots(2, 1, sharex=True, figsize=(8, 5.6), dpi=90,
                                            gridspec_kw={"height_ratios": [1, 1.3]})
     output.plot(nanoseconds, value[shown], color="tab:blue", label="held output outp - outn")
-    output.plot(nanoseconds, final, color="black", linestyle="--", linewidth=0.8, label="final value")
+    output.plot(nanoseconds, final, color="black", linestyle="--", linewidth=0.8, label="final value after a run of the same input")
     output.axvline(read_ns, color="tab:red", linestyle=":")
     output.plot(read_ns, held, "o", color="tab:red", markersize=4)
     output.set_ylabel("differential output (V)")
     output.legend(fontsize=8, loc="upper right")
-    output.set_title(f"{title}\nfirst stretched hold, error {error_pct:.3f} % at the read instant, droop {droop:.2f} mV/us", fontsize=10)
+    output.set_title(f"{title}\nfirst sample after a run of the other sign, error {error_pct:.3f} % at the read instant, droop {droop:.2f} mV/us", fontsize=10)
 
     error.plot(nanoseconds, deviation, color="tab:blue")
     error.axhspan(-BAND_PCT, BAND_PCT, color="tab:green", alpha=0.2, label=f"final value +/- {BAND_PCT} %")

@@ -1,4 +1,4 @@
-"""Settling error at the end of hold against a final value extrapolated past the droop."""
+"""Settling error of full-scale steps against final values extrapolated past the droop."""
 
 import sys
 
@@ -7,11 +7,11 @@ import numpy as np
 from measure.records import RecordError, read_columns, read_records, vector
 
 
-def hold_figures(time, value, read_time, fit_start, fit_stop):
-    """Error at read_time in percent of the final value, and the droop in mV/us.
+def final_value(time, value, read_time, fit_start, fit_stop):
+    """Final value at read_time and the droop in V/s, from a line fitted late in a stretched hold.
 
-    The final value is a straight line fitted over [fit_start, fit_stop] late in a stretched hold
-    and extrapolated back to read_time, so that leakage after the read does not count as error.
+    The line is extrapolated back to read_time, so that leakage after the read does not count as
+    error, while the in-hold residual has died out before fit_start.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -23,23 +23,52 @@ def hold_figures(time, value, read_time, fit_start, fit_stop):
     if window.sum() < 5:
         raise ValueError("too few points in the fit window")
     slope, intercept = np.polyfit(time[window], value[window], 1)
-    final = slope * read_time + intercept
+    return slope * read_time + intercept, slope
+
+
+def step_error(time, value, step_read, final_read, fit_start, fit_stop):
+    """Error of the held sample at step_read in percent of the final value, and the droop in mV/us.
+
+    The final value is that of a stretched hold read at final_read, at the same point of its hold
+    as step_read, after a run of samples of the same input.
+    """
+    final, slope = final_value(time, value, final_read, fit_start, fit_stop)
     if abs(final) < 1e-6:
         raise ValueError("final value is zero, no step to compare with")
-    held = np.interp(read_time, time, value)
-    error_pct = 100.0 * abs(held - final) / abs(final)
-    droop_mv_us = slope * 1e-3
-    return error_pct, droop_mv_us
+    if final_read <= step_read <= fit_stop:
+        raise ValueError("the step sample lies inside the stretched hold")
+    if not time[0] <= step_read <= time[-1]:
+        raise ValueError("the trace does not cover the step sample")
+    held = np.interp(step_read, time, value)
+    return 100.0 * abs(held - final) / abs(final), slope * 1e-3
 
 
-def step_figures(time, value, holds):
-    """Worst error and largest droop over the stretched holds, each (read, fit_start, fit_stop)."""
-    if not holds:
-        raise ValueError("no stretched hold given")
-    results = [hold_figures(time, value, *hold) for hold in holds]
+def step_figures(time, value, steps):
+    """Worst error and largest droop over the steps, each (step_read, final_read, fit_start, fit_stop).
+
+    The steps must hold both signs of the final value.
+    """
+    if not steps:
+        raise ValueError("no step given")
+    signs = {np.sign(final_value(time, value, *step[1:])[0]) for step in steps}
+    if signs != {-1.0, 1.0}:
+        raise ValueError("the steps do not cover both signs")
+    results = [step_error(time, value, *step) for step in steps]
     worst_error = max(error for error, _ in results)
     worst_droop = max((droop for _, droop in results), key=abs)
     return {"settle_error_pct": worst_error, "droop_mv_us": worst_droop}
+
+
+def read_steps(path):
+    records = read_records(path)
+    steps = []
+    for key in sorted(records):
+        if key.startswith("step"):
+            step = vector(records, key)
+            if len(step) != 4:
+                raise RecordError(f"{key} needs the step read, the final read, fit start and fit stop")
+            steps.append(tuple(step))
+    return steps
 
 
 def main(argv):
@@ -47,16 +76,9 @@ def main(argv):
         print("usage: python3 -m measure.settling HOLDS TRACE", file=sys.stderr)
         return 2
     try:
-        records = read_records(argv[1])
-        holds = []
-        for key in sorted(records):
-            if key.startswith("hold"):
-                hold = vector(records, key)
-                if len(hold) != 3:
-                    raise RecordError(f"{key} needs read, fit start and fit stop")
-                holds.append(tuple(hold))
+        steps = read_steps(argv[1])
         time, value = read_columns(argv[2])
-        figures = step_figures(time, value, holds)
+        figures = step_figures(time, value, steps)
     except (RecordError, ValueError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

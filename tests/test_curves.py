@@ -127,7 +127,7 @@ def test_settling_plot(tmp_path, capsys):
     shutil.copy(CASES / "trace_step.txt", tmp_path / "step.trace")
     shutil.copy(CASES / "holds_short.txt", tmp_path / "step.holds")
     assert plot_settling.plot_main(plot_settling.plot, arguments, "plot_settling") == 1
-    assert "hold1 needs" in capsys.readouterr().err
+    assert "step1 needs" in capsys.readouterr().err
     shutil.copy(CASES / "holds_step.txt", tmp_path / "step.holds")
     shutil.copy(CASES / "trace_backwards.txt", tmp_path / "step.trace")
     assert plot_settling.plot_main(plot_settling.plot, arguments, "plot_settling") == 1

@@ -15,14 +15,79 @@ def write_tone():
     (HERE / "record_tone.txt").write_text(NOTE + text)
 
 
-def write_step():
-    # 0.4 V final, -10 mV/us droop, 0.2 mV left at the read instant of 100 ns
-    time = np.linspace(90e-9, 500e-9, 411)
-    value = 0.4 - 10e3 * (time - 100e-9) + 0.2e-3 * np.exp(-(time - 100e-9) / 3e-9)
+# STEP TRACES
+# The step bench's sequence: four -FS samples ending in a stretched hold, four +FS ending in a
+# stretched hold, one -FS. Each hold reads 0.5 ns before its normal end, and reset sits at 0 V.
+PERIOD = 100e-9
+START = 50e-9
+STRETCH = 250e-9
+STEP_LEVELS = [-1] * 4 + [1] * 4 + [-1]
+STRETCHED = (3, 7)
+
+
+def step_reads():
+    rises, now = [], START
+    for sample in range(len(STEP_LEVELS)):
+        rises.append(now)
+        now += PERIOD + (STRETCH if sample in STRETCHED else 0.0)
+    return np.array(rises), np.array(rises) + PERIOD - 0.5e-9, now
+
+
+def step_holds(reads):
+    """The bench's step records: +FS step against the second stretched hold, -FS step against the first."""
+    rows = []
+    for step, final in ((4, 7), (8, 3)):
+        rows.append((reads[step], reads[final], reads[final] + 100e-9, reads[final] + STRETCH - 10e-9))
+    return rows
+
+
+def step_trace(final=0.4, residual=(0.0, 0.0), droop_mv_us=0.0, tail=0.0, tail_tau=1e-6, grid=2e-9):
+    """Differential output of the step bench.
+
+    residual gives the in-hold error left at the read instant of every +FS and -FS hold, decaying
+    with 3 ns, and tail the memory of each step, a share of the step that decays with tail_tau
+    across samples.
+    """
+    rises, reads, stop = step_reads()
+    time = np.union1d(np.arange(0.0, stop, grid), reads)
+    value = np.zeros_like(time)
+    held = np.zeros(time.size, dtype=bool)
+    slope = droop_mv_us * 1e3
+    for sample, (level, rise, read) in enumerate(zip(STEP_LEVELS, rises, reads)):
+        end = rises[sample + 1] if sample + 1 < len(rises) else stop
+        hold = (time >= rise + PERIOD / 2) & (time < end)
+        left = residual[0] if level > 0 else residual[1]
+        since = time[hold] - read
+        value[hold] = level * (final - left * np.exp(-since / 3e-9)) + slope * since
+        held |= hold
+    for sample in range(1, len(STEP_LEVELS)):
+        change = STEP_LEVELS[sample] - STEP_LEVELS[sample - 1]
+        if change:
+            later = held & (time >= rises[sample])
+            value[later] -= tail * change * final / 2 * np.exp(-(time[later] - rises[sample]) / tail_tau)
+    return time, value
+
+
+def write_trace(name, time, value):
     rows = [f" {t:.10e}  {v:.10e} \n" for t, v in zip(time, value)]
-    (HERE / "trace_step.txt").write_text(NOTE + "".join(rows))
-    backwards = [f" {t:.10e}  {v:.10e} \n" for t, v in zip(time[::-1], value)]
-    (HERE / "trace_backwards.txt").write_text(NOTE + "".join(backwards))
+    (HERE / name).write_text(NOTE + "".join(rows))
+
+
+def write_step():
+    _, reads, _ = step_reads()
+    holds = "".join(f"step{number} " + " ".join(f"{t:.10e}" for t in row) + "\n"
+                    for number, row in enumerate(step_holds(reads), start=1))
+    (HERE / "holds_step.txt").write_text(NOTE + holds)
+
+    # 0.4 V final, -10 mV/us droop, 0.2 mV left at every read instant
+    time, value = step_trace(residual=(0.2e-3, 0.2e-3), droop_mv_us=-10.0)
+    write_trace("trace_step.txt", time, value)
+    rows = [f" {t:.10e}  {v:.10e} \n" for t, v in zip(time[::-1], value)]
+    (HERE / "trace_backwards.txt").write_text(NOTE + "".join(rows))
+
+    # every step leaves 0.6 % of itself decaying with 1 us, which the stretched hold takes for droop
+    time, value = step_trace(tail=0.006)
+    write_trace("trace_memory_tail.txt", time, value)
 
 
 def two_pole_loop(frequency, dc_gain, first_pole, second_pole):
