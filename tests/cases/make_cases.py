@@ -90,6 +90,95 @@ def write_step():
     write_trace("trace_memory_tail.txt", time, value)
 
 
+# MEMORY RECORD
+# The memory bench's levels after a warm-up of four alternating samples.
+MEMORY_LEVELS = [1, -1, 1, -1] + [1] * 5 + [-1] + [1] * 5 + [-1] * 5 + [1] + [-1] * 5
+
+
+def memory_record(memory=(0.0, 0.0), g_memory=0.0, warmup_error=0.0):
+    """Held samples and end-of-reset g of the memory bench.
+
+    Each sample moves towards the previous sample's level by memory (+FS, -FS) when the level
+    reverses, and g carries g_memory with the previous sample's sign over a 1 mV offset. The
+    warm-up samples are off by warmup_error.
+    """
+    levels = np.array(MEMORY_LEVELS, dtype=float)
+    previous = np.concatenate([[levels[0]], levels[:-1]])
+    reversed_level = previous != levels
+    share = np.where(levels > 0, memory[0], memory[1])
+    samples = 0.4 * levels + previous * share * reversed_level
+    samples[:4] += warmup_error
+    virtual_ground = 1e-3 + g_memory * previous
+    return levels, samples, virtual_ground
+
+
+def write_memory():
+    # memory of 0.82 mV at +FS and 1.33 mV at -FS, g 0.5 mV with the previous sign
+    levels, samples, virtual_ground = memory_record((0.82e-3, 1.33e-3), 0.5e-3, 5e-3)
+    text = ("warmup 4\n"
+            + "levels " + " ".join(f"{level:g}" for level in levels) + "\n"
+            + "samples " + " ".join(f"{value:.9g}" for value in samples) + "\n"
+            + "g " + " ".join(f"{value:.9g}" for value in virtual_ground) + "\n")
+    (HERE / "memory_record.txt").write_text(NOTE + text)
+
+
+# SUPPLY RECORDS
+# The sag bench's timing: 14 samples after a warm-up of four, the fall starting 10 ns into the
+# reset of sample 0 and the rise 10 ns into the reset of sample 7, 50 ns each.
+SAG_FIRST_RESET = 450e-9
+SAG_COUNT = 14
+
+
+def sag_record(errors=None, static=0.3e-3, fall=460e-9, rise=1160e-9):
+    """A supply record whose varied run equals the constant run at each sample's supply plus errors.
+
+    errors maps a sample index to its error in V. The 1.0 V run lies static below the 1.32 V run.
+    """
+    index = np.arange(SAG_COUNT)
+    high = 0.4 * np.cos(2 * np.pi * 15 * index / 32 + 0.7)
+    low = high - static
+    resets = SAG_FIRST_RESET + PERIOD * index
+    stop = SAG_FIRST_RESET + PERIOD * SAG_COUNT
+    times = [0.0, fall, fall + 50e-9, rise, rise + 50e-9, stop]
+    volts = [1.32, 1.32, 1.0, 1.0, 1.32, 1.32]
+    at_low = (resets + PERIOD > fall + 50e-9) & (resets + PERIOD <= rise + 50e-9)
+    varied = np.where(at_low, low, high)
+    for sample, error in (errors or {}).items():
+        varied[sample] += error
+    return {"period": PERIOD, "resets": resets, "supply_times": times, "supply_volts": volts,
+            "varied": varied, "constants": [(1.32, high), (1.0, low)]}
+
+
+def powerup_record(errors=None, count=49):
+    """A power-up record: the supply ramps from 0 to 1.0 V over the first 1 us, one constant run at 1.0 V.
+
+    errors maps a sample index to its error in V. Samples 0 to 9 see the ramp.
+    """
+    index = np.arange(count)
+    steady = 0.4 * np.cos(2 * np.pi * 15 * index / 32 + 0.7)
+    varied = steady.copy()
+    for sample, error in (errors or {}).items():
+        varied[sample] += error
+    stop = START + PERIOD * count
+    return {"period": PERIOD, "resets": START + PERIOD * index, "supply_times": [0.0, 1e-6, stop],
+            "supply_volts": [0.0, 1.0, 1.0], "varied": varied, "constants": [(1.0, steady)]}
+
+
+def supply_record_text(record):
+    lines = [f"period {record['period']:.6g}"]
+    for key in ("resets", "supply_times", "supply_volts", "varied"):
+        lines.append(key + " " + " ".join(f"{value:.10g}" for value in record[key]))
+    lines.append("constant_volts " + " ".join(f"{volts:g}" for volts, _ in record["constants"]))
+    for number, (_, samples) in enumerate(record["constants"], start=1):
+        lines.append(f"constant{number} " + " ".join(f"{value:.10g}" for value in samples))
+    return NOTE + "\n".join(lines) + "\n"
+
+
+def write_sag():
+    # a lost sample at each edge (169 mV and -97 mV) and 0.5 mV left on the first sample after the fall
+    (HERE / "sag_record.txt").write_text(supply_record_text(sag_record({0: 0.169, 1: 0.5e-3, 7: -0.097})))
+
+
 def two_pole_loop(frequency, dc_gain, first_pole, second_pole):
     return dc_gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole))
 
@@ -115,5 +204,7 @@ def write_noise():
 if __name__ == "__main__":
     write_tone()
     write_step()
+    write_memory()
+    write_sag()
     write_loop()
     write_noise()
