@@ -10,6 +10,8 @@ CURVES := plots/curves.toml
 CURVE_DIR := build/curves
 CURVE_BENCHES := tone step loop noise
 CURVE_RUN := tt, extracted core, make plots
+POWERUP_DIR := build/powerup
+POWERUP_RUN = make powerup at commit $(shell git rev-parse --short HEAD), branch and opamp extracted
 
 # each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them.
 # bias reads the op-amps' tail and pull-up devices by name, which the extraction renumbers, so it
@@ -23,7 +25,7 @@ CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/ciesh.toml:clockgen \
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT := klayout -zz
 
-.PHONY: setup test check sim stimulus crossings layout extract plots records budget tables clean
+.PHONY: setup test check sim stimulus crossings layout extract plots records budget tables powerup clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -106,6 +108,13 @@ budget:
 # the results tables of the datasheet and the README from the last make check, named by RUN
 tables:
 	$(PYTHON) -m model.tables build/signoff/ciesh "$(RUN)" doc/datasheet.md README.md
+
+# The supply ramps from 0 to 1.0 V at the process, passives and temperature of ss_cold and ff_hot,
+# and every sample after the ramp goes into doc/powerup.md, misses included.
+powerup: extract
+	rm -rf $(POWERUP_DIR)
+	signoff sim signoff/ciesh.toml powerup --corner ss_cold,ff_hot --at vdd=1.0 -j 2 --out $(POWERUP_DIR)
+	$(PYTHON) -m measure.powerup $(POWERUP_DIR)/spec/powerup "$(POWERUP_RUN)" doc/powerup.md ss_cold ff_hot
 
 crossings:
 	$(PYTHON) benches/crossings.py --schematic bias $(CROSSING_BENCHES)

@@ -73,3 +73,15 @@ def test_command_prints_figure(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "powerup_error_mv = 0.4000"
     path.write_text("period 1e-07\nresets x\n")
     assert powerup.main(["powerup", str(path)]) == 1
+
+
+def test_document_fails_on_unequal_ramps(tmp_path, capsys):
+    for corner, level in (("ss_cold", 1.0), ("ff_hot", 1.32)):
+        record = powerup_record()
+        record["supply_volts"] = [0.0, level, level]
+        record["constants"] = [(level, record["constants"][0][1])]
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "supply.rec").write_text(supply_record_text(record))
+    output = tmp_path / "powerup.md"
+    assert powerup.main(["powerup", str(tmp_path), "a test run", str(output), "ss_cold", "ff_hot"]) == 1
+    assert "different levels" in capsys.readouterr().err
