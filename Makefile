@@ -11,7 +11,7 @@ CURVE_DIR := build/curves
 CURVE_BENCHES := tone step loop noise
 CURVE_RUN := tt, extracted core, make plots
 POWERUP_DIR := build/powerup
-POWERUP_RUN = make powerup at commit $(shell git rev-parse --short HEAD), branch and opamp extracted
+POWERUP_RUN = make powerup at commit $(shell git rev-parse --short HEAD), branch and opamp extracted, bias and clockgen schematics
 
 # each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them.
 # bias reads the op-amps' tail and pull-up devices by name, which the extraction renumbers, so it
@@ -114,7 +114,7 @@ tables:
 powerup: extract
 	rm -rf $(POWERUP_DIR)
 	signoff sim signoff/ciesh.toml powerup --corner ss_cold,ff_hot --at vdd=1.0 -j 2 --out $(POWERUP_DIR)
-	$(PYTHON) -m measure.powerup $(POWERUP_DIR)/spec/powerup "$(POWERUP_RUN)" doc/powerup.md ss_cold ff_hot
+	$(PYTHON) -m measure.powerup $(POWERUP_DIR)/spec/powerup "$(POWERUP_RUN)" doc/powerup.md ss_cold_vdd_1.0 ff_hot_vdd_1.0
 
 crossings:
 	$(PYTHON) benches/crossings.py --schematic bias $(CROSSING_BENCHES)

@@ -44,6 +44,8 @@ From the make check of commit 7ce6bd1 (2026-12-23), all three configurations, ex
 
 <!-- end of rows -->
 
+The step bench was reworked after that run, and the memory and sag benches were added. On the same extracted core the settling row, now read as the first full-scale sample after a run of the other sign against the final value after a run of its own sign, is missed at every corner (0.204 to 0.335 %), and so are the memory row (1.02 to 1.88 mV against 0.4 mV) and the sag row (54.8 to 295.5 mV against 0.78 mV), each from `signoff sim` of its bench at every corner. All three stand in signoff/pending, and doc/failure_notes.md gives the figures at each corner and their cause, the class-AB pull-up's bias, which the reworked second stage must mend.
+
 The thd row binds on the extracted core, and tone ran both extracted blocks at every corner, so it is met on the extracted core. The drawn blocks are also signed off alone in the same run: the branch's feedthrough over 20 samples at tt in signoff/branch.toml, and the op-amp's pm_reset at every corner in signoff/opamp.toml (doc/drawn_core.md). The stretch row at 20 MS/s was -84.4 dBc on the first cut and is missed now, because the larger Cc of the reworked op-amp slews more slowly in a 23 ns hold. The noise and pm_reset rows are met with little margin at ff_hot; the split of the noise and the attempts on the op-amp are in doc/failure_notes.md. The noise estimate integrates the leakage shot noise of the open virtual ground in hold from 10 kHz, although the island is reset every 100 ns, so it overstates that share (about 50 uV at ff_hot on the schematic).
 
 ## Model
@@ -113,7 +115,10 @@ Plain ngspice decks under benches/, except noise and model, which are commands. 
 | tone | thd_dbc, sinad_db, gain_db (32 held samples of a 15/32 fs tone, 0.30 V common mode), g_min_v | 116 s |
 | tone35 | the same at 0.35 V common mode | 121 s |
 | tone20 | the same at 20 MS/s | 101 s |
-| step | settle_error_pct, droop_mv_us (alternating full-scale samples at 0.35 V common mode, two stretched holds) | 35 s |
+| step | settle_error_pct, droop_mv_us (full-scale samples at 0.35 V common mode: the first sample after a run of four of the other sign, read at the end of its hold, against the final value of a stretched hold after a run of four of its own sign, extrapolated back past the droop, worst of both signs) | 56 s |
+| memory | memory_mv (largest difference between held full-scale samples of one level over runs of five and single reversals at 0.35 V common mode, warm-up excluded), g_memory_mv (the same for gp - gn at the end of each reset), g_after_plus_mv and g_after_minus_mv (gp - gn at the end of the reset after a run of five +FS and of five -FS) | 128 s |
+| sag | sag_error_mv (worst held sample of the tone through a supply fall from 1.32 to 1.0 V and a rise back, 50 ns each from 10 ns into a reset, against the same deck at a constant supply equal to its own), sag_edge_mv (worst of the two samples whose reset or hold sees a ramp, left out of sag_error_mv), sag_static_mv (the constant 1.32 V run against the constant 1.0 V run); the deck drives vdd, the clock's high level and the 10 uA reference from one supply waveform of its own and runs three transients | 301 s |
+| powerup | powerup_error_mv (worst held sample of the tone from 1 us after a supply ramp from 0 to 1.0 V in 1 us reaches 1.0 V, against the same deck at a constant 1.0 V); `make powerup` runs it at ss_cold and ff_hot and writes doc/powerup.md | 11 min per corner (ss_cold, ff_hot) |
 | feedthrough | feedthrough_db (6/13 fs tone from phi1 opening to the end of the transfer phase, 13 held samples) | 57 s per sample |
 | bias | vref_v and the errors in percent of each bias current against the 10 uA reference scaled by W/L (whole S/H held in reset); it probes the op-amp devices by name, so it runs on the schematics (`--schematic`) | 5 s (schematic) |
 | clockgen | gap_phi1_phi2_ns, gap_phi1_phi2d_ns, gap_phi2d_phi1_ns and gap_min_ns at the switch gates, whole S/H as the load | 24 s |
@@ -126,7 +131,7 @@ Plain ngspice decks under benches/, except noise and model, which are commands. 
 | power | power_mw (supply current over 10 cycles of the tone) | 49 s |
 | branch_feedthrough | feedthrough_db, c1_pf (the branch alone, extracted; charge of a 6/13 fs transfer-phase tone into the held virtual grounds) | 4 s per sample |
 
-The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0 -j 1` on this project's machine, with branch and opamp extracted (signoff/opamp.toml for opamp_loop and opamp_slew, signoff/branch.toml for branch_feedthrough). bias and opamp_slew feed no row, so CI does not run them. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the gaps from measure/gaps.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
+The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0 -j 1` on this project's machine, with branch and opamp extracted (signoff/opamp.toml for opamp_loop and opamp_slew, signoff/branch.toml for branch_feedthrough). bias, opamp_slew and powerup feed no row, so CI does not run them. step, memory and sag were timed while the machine was shared, when the step bench of the Results run (alternating samples) took 44 s against the 35 s above. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the gaps from measure/gaps.py, the settling figures from measure/settling.py, the memory figures from measure/memory.py, the sag and power-up comparisons from measure/sag.py (and the power-up record from measure/powerup.py), and the noise estimate from model/noise.py, each with its tests in tests/.
 
 The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands, which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on the island. The charge is the integral of the current through the switches that reset each island (the op-amp's reset device on rst and the C2 top reset switch), each cut at its island end by a zero-volt source, so every capacitance on the island in the simulated netlist counts, extracted wiring and gates included. It is referred to the input through the island charge that one volt of differential input leaves at 10 kHz (C1), measured in the same run. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels, mostly shot noise of leakage into the open virtual ground in hold. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
@@ -139,11 +144,12 @@ apt-get install make rsync
 python3 -m pip install -r requirements.txt
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make layout` draws the branch and the op-amp into build/gds/ with KLayout. `make check` runs the tests, draws the layout, extracts it (`make extract`: signoff's extraction with the parallel fingers merged into one device each by layout/parallel.py, which cut the tone bench's CPU time on the extracted core by 3.3 times) and then runs `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. In the run of the Results table all three configurations end in SIGNOFF PASS, and signoff/ciesh.toml took 556 s for its rows, the model bench among them, and 64 s for its three faults on 8 cores. signoff/pending still holds one item that no row of signoff judges, the pm_reset miss at a crossing outside the five corners (below).
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make layout` draws the branch and the op-amp into build/gds/ with KLayout. `make check` runs the tests, draws the layout, extracts it (`make extract`: signoff's extraction with the parallel fingers merged into one device each by layout/parallel.py, which cut the tone bench's CPU time on the extracted core by 3.3 times) and then runs `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. In the run of the Results table all three configurations end in SIGNOFF PASS, and signoff/ciesh.toml took 556 s for its rows, the model bench among them, and 64 s for its three faults on 8 cores. signoff/pending still holds one item that no row of signoff judges, the pm_reset miss at a crossing outside the five corners (below). Since then it also holds the settling, memory and sag rows (above).
 
 These targets run outside CI:
 - `make sim` runs the tone bench at tt and plots its spectrum into build/.
 - `make plots` redraws the layout pictures and the datasheet's curves (held-sample spectrum, settling, loop gain in both phases, noise spectrum) at tt on the extracted core, through plots/curves.toml.
+- `make powerup` runs the power-up bench at the process and temperature of ss_cold and ff_hot and writes doc/powerup.md with the error of every sample after the ramp, misses included.
 - `make records` runs the model bench at every corner and writes doc/long_records.md with the long spectrum and the linearity from the model, misses included.
 - `make tables RUN="..."` writes the results tables of the README and the datasheet from the last `make check`, and `make budget RUN="..."` writes doc/error_budget.md from it and from `make records`.
 
@@ -157,5 +163,6 @@ signoff/ciesh.limits.toml, signoff/branch.limits.toml and signoff/opamp.limits.t
 - doc/error_budget.md: the model's error and noise terms at every corner beside the transistor figures.
 - doc/long_records.md: the long spectrum and the linearity from the model.
 - doc/design_review.rst: the faults found in the plan and in the later changes, with their fixes and the runs that cover them.
+- doc/powerup.md: the held error of every sample after a supply ramp from 0 to 1.0 V at ss_cold and ff_hot, generated by `make powerup`.
 - doc/failure_notes.md: each design failure met so far, with its cause and fix.
 - doc/drawn_core.md: the layout of the branch and the op-amp, and their own sign-off.

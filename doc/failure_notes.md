@@ -236,3 +236,39 @@ The model gives -94.4 dBc at ff_hot and the transistors -82.5 dBc. A one-off run
 ### Two layout builds at once
 
 With the capacitor slip as a second fault of signoff/ciesh.toml that rebuilds the layout, signoff built both faulted copies at once, and one KLayout run failed with "no PCell cmim in SG13_dev". The kit's PCell library writes each preprocessed module to the temp folder under a fixed name and deletes it after loading, so the two runs removed each other's files. `make layout` and `make plots` now give every KLayout run a temp folder of its own.
+
+## Memory, supply sag and power-up on the drawn core
+
+The benches below were added after the core landed, and the landed core misses their rows. The runs are `signoff sim` of each bench at every corner on the extracted core (branch and op-amps extracted, bias and clock generator as schematics), with the benches of commit 6579a6d. The figures stand in signoff/pending until the second stage is reworked.
+
+### Held samples remember earlier ones
+
+The step bench used to alternate +FS and -FS and took the final value from a line fitted late in a stretched hold of the same sample, so the memory of earlier samples sat at one level and its slow tail was counted as droop. It now reads the first sample after a run of four of the other sign against the final value of a stretched hold after a run of four of its own sign. Read both ways, the same runs give:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| stretched hold against its own line, +FS / -FS (%) | 0.004 / 0.004 | 0.046 / 0.047 | 0.078 / 0.089 | 0.004 / 0.004 | 0.039 / 0.041 |
+| first sample after a run of the other sign, +FS / -FS (%) | 0.238 / 0.269 | 0.250 / 0.286 | 0.192 / 0.335 | 0.187 / 0.204 | 0.203 / 0.248 |
+| settle_error_pct (%) | 0.269 | 0.286 | 0.335 | 0.204 | 0.248 |
+| memory_mv (mV) | 1.489 | 1.187 | 1.454 | 1.024 | 1.877 |
+| g_memory_mv (mV) | 0.247 | 0.070 | 0.480 | 0.159 | 0.599 |
+
+The settling row (0.1 %) and the memory row (0.4 mV, the same 0.1 % of the 0.4 V held full scale) are missed at every corner. Over a run of five equal samples the held value still creeps by 0.1 to 0.23 mV a sample at tt, so runs of four or five understate the memory that a long run would show. g at the end of reset moves with the history as well (0.13 mV after five +FS against -0.09 mV after five -FS at tt), which reaches the output at C1/Cf = 1. "Design review of the Ciesh plan" (Review of the drawn core) traces the rest to the class-AB pull-up's gate (gate_load), which swings with the recent outputs and is only partly restored in each reset through the weak refresh switch. The fix is a pull-up bias with no memory from one sample to the next and a reset that settles.
+
+### Supply sag
+
+The sag bench runs the tone with the supply falling from 1.32 to 1.0 V in 50 ns, 10 ns into the reset of one sample, and rising back in 50 ns, 10 ns into the reset seven samples later. The clock swings to the same supply. Each sample is compared with the same deck at a constant 1.32 V or 1.0 V, whichever is its own, and the two samples whose reset or hold sees a ramp are printed apart.
+
+| Figure (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sag_error_mv | 54.75 | 136.6 | 217.5 | 67.39 | 295.5 |
+| sag_edge_mv | 165.3 | 60.09 | 240.6 | 87.26 | 295.6 |
+| sag_static_mv | 0.494 | 0.304 | 0.208 | 0.643 | 0.433 |
+
+The loss follows the fall only. At ff_hot the six samples after the fall are off by 295, -259, 192, -149, 100 and -51 mV, each against the signal's sign, so the held output has collapsed towards zero and recovers over about six resets. After the rise no judged sample is off by more than 0.63 mV (ss_hot). At ss_cold the first sample after the fall (137 mV) is worse than the edge sample itself (60 mV). The pull-up's gate is coupled to the first stage, which is referred to vss, so the pull-up's source-gate voltage falls with the supply and recovers only through the refresh in each reset. The fix is a pull-up bias that follows vdd within a sample. The design review gives 169 mV at ff_hot and 97 mV at ss_cold from the schematic without saying what they were taken against. The same sag bench on the schematic gives 271.2 mV at ff_hot (sag_edge_mv 283.8 mV), so the extraction adds only about a tenth, and the netlist does not explain the rest of the difference.
+
+A first version of the deck drove the clock's high level from vdd itself, and every step took about a quarter longer (matrix factor time 39 s against 26 s over ten periods at tt), because that source couples the clock into the whole supply net. The supply waveform now sits on a node of its own, and vdd and the clock both follow it.
+
+### Power-up
+
+`make powerup` ramps the supply from 0 to 1.0 V in 1 us with the tone running, at the process, passives and temperature of ss_cold and ff_hot, and compares every sample after the ramp with the same deck at a constant 1.0 V (doc/powerup.md). At ss_cold the samples alternate by up to 1.56 mV 0.65 us after the supply reaches 1.0 V and by 0.91 mV at 1.05 us, so one sample misses the aim of 1 LSB (0.78 mV) from 1 us on, and from 1.15 us every sample is within 0.7 mV. At ff_hot every sample is within 1 LSB from 0.55 us, with 0.69 mV left at 1.05 us. The cause is the same stored pull-up bias as above. The run took 21.6 CPU minutes for both corners.
