@@ -11,12 +11,14 @@ CURVE_DIR := build/curves
 CURVE_BENCHES := tone step loop noise
 CURVE_RUN := tt, extracted core, make plots
 
-# each block's shortest bench as CONFIG:BENCH, and the S/H's loop and feedthrough beside them.
-# bias reads the op-amps' tail and pull-up devices by name, which the extraction renumbers, so it
-# runs on the schematics.
-CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/ciesh.toml:clockgen \
-	signoff/opamp.toml:opamp_loop signoff/branch.toml:branch_feedthrough \
-	signoff/ciesh.toml:loop signoff/ciesh.toml:feedthrough
+# every row's bench over the crossing grid, as CONFIG:BENCH. bias reads the op-amps' tail and pull-up
+# devices by name, which the extraction renumbers, so it runs on the schematics.
+CROSSING_BENCHES := signoff/ciesh.toml:bias signoff/branch.toml:branch_feedthrough \
+	signoff/ciesh.toml:loop signoff/ciesh.toml:noise signoff/opamp.toml:opamp_loop \
+	signoff/opamp.toml:opamp_slew signoff/ciesh.toml:clockgen signoff/ciesh.toml:step \
+	signoff/ciesh.toml:tone signoff/ciesh.toml:tone35
+CROSSING_SCHEMATIC := bias
+CROSSING_JOBS ?= 2
 
 # KLayout finds the kit's PCell library and technology through KLAYOUT_PATH. With -zz it reads
 # and writes no settings, so an empty HOME draws the same layout.
@@ -108,7 +110,8 @@ tables:
 	$(PYTHON) -m model.tables build/signoff/ciesh "$(RUN)" doc/datasheet.md README.md
 
 crossings:
-	$(PYTHON) benches/crossings.py --schematic bias $(CROSSING_BENCHES)
+	$(PYTHON) benches/crossings.py -j $(CROSSING_JOBS) $(foreach bench,$(CROSSING_SCHEMATIC),--schematic $(bench)) \
+		$(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
