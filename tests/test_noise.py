@@ -1,6 +1,8 @@
+import math
 import os
 from pathlib import Path
 
+import numpy
 import pytest
 
 from model import noise
@@ -159,3 +161,76 @@ C0 rst vss 12.5f
 def test_garbled_deck_fails(tmp_path):
     with pytest.raises(RuntimeError):
         noise.run_deck("* garbled\nXnothing a b nomodel\n.end\n", "garbled", tmp_path, ["noise_total"])
+
+
+# LEAKAGE OVER THE HOLD WINDOW
+
+Q = 1.602176634e-19
+FREQUENCY = numpy.logspace(4, 10, 121)  # the bench's dec 20 10k 10G
+
+
+def spectrum(leakage=0.0, flicker=0.0, white=0.0):
+    return leakage / FREQUENCY ** 2 + flicker / FREQUENCY + white
+
+
+def static_integral(power):
+    return float(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(FREQUENCY)))
+
+
+def test_fit_finds_the_known_parts():
+    power = spectrum(leakage=1.1e-5, flicker=4.4e-10, white=3e-16)
+    leakage, flicker, white = noise.leakage_fit(FREQUENCY, power)
+    assert leakage == pytest.approx(1.1e-5, rel=1e-6)
+    assert flicker == pytest.approx(4.4e-10, rel=1e-6)
+    assert white == pytest.approx(3e-16, rel=1e-4)
+
+
+def test_known_shot_current_gives_q_i_t():
+    # 6 nA into each of two islands, read differentially through Cf = 3 pF
+    current, capacitance, window = 6e-9, 3e-12, 50e-9
+    leakage = 2 * (2 * Q * current) / (2 * math.pi * capacitance) ** 2
+    power = spectrum(leakage=leakage, white=1e-16)
+    total = math.sqrt(leakage / 1e4 + 1e-16 * (1e10 - 1e4))
+    hold, static, windowed = noise.windowed_hold(total, FREQUENCY, power, window)
+    assert windowed ** 2 == pytest.approx(2 * Q * current * window / capacitance ** 2, rel=1e-6)
+    assert static ** 2 == pytest.approx(leakage * (1e-4 - 1e-10), rel=1e-6)
+    assert hold ** 2 == pytest.approx(1e-16 * (1e10 - 1e4) + windowed ** 2, rel=1e-6)
+    # the static integral from 10 kHz is 1 / (2 pi^2 f1 T) times the window's
+    assert static ** 2 / windowed ** 2 == pytest.approx(1 / (2 * math.pi ** 2 * 1e4 * window), rel=1e-5)
+
+
+def test_window_scales_the_leakage_share_only():
+    power = spectrum(leakage=1e-5, flicker=4e-10, white=2e-16)
+    total = math.sqrt(static_integral(power))
+    short = noise.windowed_hold(total, FREQUENCY, power, 25e-9)
+    long = noise.windowed_hold(total, FREQUENCY, power, 50e-9)
+    assert long[2] ** 2 == pytest.approx(2 * short[2] ** 2, rel=1e-9)
+    assert long[1] == short[1]
+    assert long[0] ** 2 - short[0] ** 2 == pytest.approx(short[2] ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("parts", [{"white": 2e-16}, {"flicker": 4e-10, "white": 2e-16}])
+def test_no_leakage_leaves_the_static_integral(parts):
+    power = spectrum(**parts)
+    total = math.sqrt(static_integral(power))
+    hold, static, windowed = noise.windowed_hold(total, FREQUENCY, power)
+    assert static < 1e-3 * total and windowed < 1e-4 * total
+    assert hold == pytest.approx(total, rel=1e-6)
+
+
+def test_a_bump_in_the_fit_band_fails():
+    power = spectrum(leakage=1e-5, white=2e-16) * (1 + 0.5 * numpy.exp(-numpy.log(FREQUENCY / 5e4) ** 2 / 0.05))
+    with pytest.raises(RuntimeError, match="misfit"):
+        noise.leakage_fit(FREQUENCY, power)
+
+
+def test_too_few_points_below_the_fit_top_fail():
+    frequency = numpy.logspace(5, 10, 51)
+    with pytest.raises(RuntimeError, match="points below"):
+        noise.leakage_fit(frequency, 1e-5 / frequency ** 2)
+
+
+def test_share_larger_than_the_total_fails():
+    power = spectrum(leakage=1e-5, white=2e-16)
+    with pytest.raises(RuntimeError, match="exceeds"):
+        noise.windowed_hold(1e-6, FREQUENCY, power)
