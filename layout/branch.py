@@ -18,9 +18,11 @@ PORT_Y = -10.5
 BAND = ["xp", "xn", "outp", "outn", "bottom_p", "bottom_n", "gp", "gn", "top_p", "top_n", "vref", "vss"]
 BUS = {net: 15.0 + 1.6 * index for index, net in enumerate(BAND)}
 TOP_NETS = ["gp", "gn", "top_p", "top_n"]
-PLATE_BUS = {net: 36.0 + 4.0 * index for index, net in enumerate(TOP_NETS)}
+PLATE_BUS = {net: 36.0 + 5.6 * index for index, net in enumerate(TOP_NETS)}
+PLATE_WIDTH = 3.9  # two TopVia2 rows where each track lands
+DROP_WIDTH = 1.4
 BOTTOM_NETS = ["xp", "xn", "outp", "outn", "bottom_p", "bottom_n"]
-ARRAY_Y = 51.6 + PITCH
+ARRAY_Y = 57.6 + PITCH
 
 unit = devices["XC1P1"]
 side = unit.um("w")
@@ -100,15 +102,15 @@ for (row, column), device in placed.items():
     top, bottom = device.nodes
     top_x = x + offset(top, column, TOP_NETS, 2.0, 4.0)
     bottom_x = x + offset(bottom, column, BOTTOM_NETS, 1.0, 2.5)
-    canvas.via(top_x, y + side / 2, "TopMetal1", "TopMetal2")
-    canvas.via(bottom_x, y - 0.3, "Metal4", "Metal5")
+    canvas.via(top_x, y + side / 2, "TopMetal1", "TopMetal2", width=2.0, height=6.0)
+    canvas.via(bottom_x, y - 0.3, "Metal4", "Metal5", width=1.6, height=0.6)
     for net, track in ((top, top_x), (bottom, bottom_x)):
         highest[net, track] = max(highest.get((net, track), 0), y)
 
 for (net, x), y in highest.items():
     if net in TOP_NETS:
         canvas.wire("TopMetal2", x, PLATE_BUS[net], x, y + side / 2)
-        canvas.via(x, PLATE_BUS[net], "TopMetal1", "TopMetal2")
+        canvas.via(x, PLATE_BUS[net], "TopMetal1", "TopMetal2", width=2.0, height=PLATE_WIDTH)
     else:
         canvas.wire("Metal4", x, BUS[net], x, y - 0.3)
         canvas.via(x, BUS[net], "Metal3", "Metal4")
@@ -116,14 +118,14 @@ for (net, x), y in highest.items():
 # TOP-PLATE BUSES
 # TopMetal1 under the array, each dropped to its Metal3 bus outside the array on its own side.
 for index, net in enumerate(TOP_NETS):
-    drop = -PITCH - 3.0 - 2.0 * (index // 2)
+    drop = -PITCH - 3.0 - 2.5 * (index // 2)
     if net.endswith("n"):
         drop = 2 * axis - drop
     tracks = [x for (owner, x) in highest if owner == net] + [drop]
-    canvas.wire("TopMetal1", min(tracks) - 1.0, PLATE_BUS[net], max(tracks) + 1.0, PLATE_BUS[net])
-    canvas.via(drop, PLATE_BUS[net], "Metal4", "TopMetal1")
-    canvas.wire("Metal4", drop, BUS[net], drop, PLATE_BUS[net])
-    canvas.via(drop, BUS[net], "Metal3", "Metal4")
+    canvas.wire("TopMetal1", min(tracks) - 1.0, PLATE_BUS[net], max(tracks) + 1.0, PLATE_BUS[net], PLATE_WIDTH)
+    canvas.via(drop, PLATE_BUS[net], "Metal4", "TopMetal1", width=2.4, height=PLATE_WIDTH)
+    canvas.wire("Metal4", drop, BUS[net], drop, PLATE_BUS[net], DROP_WIDTH)
+    canvas.via(drop, BUS[net], "Metal3", "Metal4", width=DROP_WIDTH, height=0.8)
 
 # DUMMY RING
 # The ring's plates are merged into one Metal5 and one TopMetal1 net, shorted and tied to vss.
@@ -140,15 +142,17 @@ for row, column in ring:
         canvas.box("TopMetal1", x + side / 2 - 2, y + side - 0.5, x + side / 2 + 2, y + PITCH + 0.5)
 x, y = corner(-1, -1)
 canvas.via(x + (side + PITCH) / 2, y + side / 2, "Metal5", "TopMetal1")
-canvas.via(x + side / 2, y - 0.3, "Metal4", "Metal5")
+canvas.via(x + side / 2, y - 0.3, "Metal4", "Metal5", width=1.6, height=0.6)
 canvas.wire("Metal4", x + side / 2, BUS["vss"], x + side / 2, y - 0.3)
 canvas.via(x + side / 2, BUS["vss"], "Metal3", "Metal4")
 
 # BUSES
+# The n half's ports are labelled at the right end, where opamp_n sits in the floorplan.
 for net, y in list(BUS.items()) + list(PHASE_BUSES.items()):
     canvas.wire("Metal3", left_edge, y, right_edge, y)
     if net in BOTTOM_NETS + ["gp", "gn", "vref", "vss"] or net in PHASE_BUSES:
-        canvas.label("Metal3", left_edge + 0.5, y, net)
+        end = right_edge - 0.5 if net.endswith("n") and net in BOTTOM_NETS + ["gn"] else left_edge + 0.5
+        canvas.label("Metal3", end, y, net)
 
 # SWITCH ROW
 # The p half is drawn left of the axis and the n half as its mirror image. The two input
@@ -159,10 +163,8 @@ width, length = resistor.um("w"), resistor.um("l")
 for half, drawing in (("P", canvas), ("N", canvas.mirrored(axis))):
     x = axis - 0.8 - width
     for name in (f"XR{half}", None):
-        drawing.pcell("rppd", x, 0, w=f"{width}u", l=f"{length}u", b=0)
+        draw.rppd(drawing, resistor, x, 0)
         top, bottom = (x + 0.5, length + 0.28), (x + width - 0.5, -0.28)
-        drawing.via(*top, "Metal1", "Metal2")
-        drawing.via(*bottom, "Metal1", "Metal2")
         if name:
             low, high = devices[name].nodes[:2]
             stub(*top, high, drawing)

@@ -16,8 +16,15 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+VIA_SIZE = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+VIA_SPACE = {"Cont": 0.18, "Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "TopVia2": 1.06}
+CROWDED_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}  # more than 3 rows and 3 columns
+# enclosure of a cut by the layer below and the metal above, endcaps included
+ENCLOSURE = {"Cont": (0.07, 0.05), "Via1": (0.05, 0.05), "Via2": (0.05, 0.05), "Via3": (0.05, 0.05),
+             "Via4": (0.05, 0.05), "TopVia1": (0.1, 0.42), "TopVia2": (0.5, 0.5)}
 VIA_PAD = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 1.26, "TopVia2": 2.0}
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
+             "TopMetal1": 1.64, "TopMetal2": 2.0}
 WIDTH = {"Metal1": 0.3, "Metal2": 0.3, "Metal3": 0.8, "Metal4": 0.6, "Metal5": 0.6,
          "TopMetal1": 2.0, "TopMetal2": 2.0}
 
@@ -47,15 +54,40 @@ class Canvas:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def via(self, x, y, lower, upper):
-        """Vias with landing pads from metal `lower` up to metal `upper`."""
+    def cuts(self, cut, x, y, width, height):
+        """As many cuts as fit in a width by height box centred on (x, y), with the enclosure of
+        both layers inside the box, and at least one. Returns the array's width and height."""
+        size = VIA_SIZE[cut]
+        enclosure = max(ENCLOSURE[cut])
+
+        def count(span, space):
+            return max(1, int((span - 2 * enclosure - size) / (size + space) + 1e-6) + 1)
+
+        space = VIA_SPACE[cut]
+        columns, rows = count(width, space), count(height, space)
+        if columns > 3 and rows > 3 and cut in CROWDED_SPACE:
+            space = CROWDED_SPACE[cut]
+            columns, rows = count(width, space), count(height, space)
+        pitch = size + space
+        for column in range(columns):
+            for row in range(rows):
+                self.square(cut, round(x + (column - (columns - 1) / 2) * pitch, 3),
+                            round(y + (row - (rows - 1) / 2) * pitch, 3), size)
+        return (columns - 1) * pitch + size, (rows - 1) * pitch + size
+
+    def via(self, x, y, lower, upper, width=0.3, height=0.7):
+        """Via arrays with landing pads from metal `lower` up to metal `upper`, each level filling
+        a width by height box centred on (x, y). The default fits a 0.3 um wire on a 0.8 um bus."""
+        x, y = round(x, 3), round(y, 3)
         first, last = METALS.index(lower), METALS.index(upper)
         for step in range(first, last):
             cut = VIAS[step]
-            self.square(cut, x, y, VIA_SIZE[cut])
-            for metal in (step, step + 1):
-                inner = first < metal < last
-                self.square(METALS[metal], x, y, max(VIA_PAD[cut], 0.4 if inner else 0))
+            span_x, span_y = self.cuts(cut, x, y, width, height)
+            for metal, enclosure in zip(METALS[step:step + 2], ENCLOSURE[cut]):
+                inner = first < METALS.index(metal) < last
+                least = max(VIA_PAD[cut], MIN_WIDTH[metal], 0.4 if inner else 0)
+                pad_x, pad_y = max(span_x + 2 * enclosure, least), max(span_y + 2 * enclosure, least)
+                self.box(metal, x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
 
     def wire(self, layer, x1, y1, x2, y2, width=None):
         """Straight horizontal or vertical wire between two centre points."""
@@ -91,6 +123,25 @@ def boxes(cell, layer):
     return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
 
 
+def rppd(canvas, device, x, y, ends=(True, True)):
+    """Straight rppd with a via array up to Metal2 on each contact bar that `ends` selects, bottom
+    then top: True for the whole bar, or (left, right) for part of it, to clear a stub that passes.
+    Each array's landing grows 0.5 um away from the body, so that it holds two rows of cuts.
+    Returns the centres of the bottom and top bars and the height of the cell."""
+    cell = canvas.pcell("rppd", x, y, w=f"{device.um('w'):.3f}u", l=f"{device.um('l'):.3f}u", b=0)
+    bars = sorted(boxes(cell, "Metal1"), key=lambda bar: bar.bottom)
+    bars = [bars[0].moved(x, y), bars[-1].moved(x, y)]
+    for bar, span, outward in zip(bars, ends, (-1, 1)):
+        if not span:
+            continue
+        left, right = (bar.left, bar.right) if span is True else span
+        inner, outer = (bar.top, bar.bottom - 0.5) if outward < 0 else (bar.bottom, bar.top + 0.5)
+        canvas.box("Metal1", left, inner, right, outer)
+        canvas.via((left + right) / 2, (inner + outer) / 2, "Metal1", "Metal2", width=right - left,
+                   height=abs(outer - inner))
+    return [(bar.center().x, bar.center().y) for bar in bars], cell.dbbox().height()
+
+
 def mos(canvas, device, x, y, kind="nmos"):
     """Transistor with its gates joined below, even diffusions joined on Metal1 above and odd
     diffusions on a Metal2 bar across the middle. Returns the stub points of the drain (even),
@@ -107,19 +158,23 @@ def mos(canvas, device, x, y, kind="nmos"):
     even, odd = stripes[0::2], stripes[1::2]
 
     # DRAINS
+    # The bar ends on the left in a landing wide enough for a via array, clear of the first source.
     top = y + finger + 0.25
     for stripe in even:
         canvas.box("Metal1", x + stripe.left, y + finger - 0.1, x + stripe.right, top + 0.3)
     left = x + even[0].left - 0.6
     canvas.box("Metal1", left, top, x + even[-1].right, top + 0.3)
-    drain = (left + 0.15, top + 0.15)
-    canvas.via(*drain, "Metal1", "Metal2")
+    drain = (left + 0.35, top + 0.6)
+    canvas.box("Metal1", left, top, left + 0.7, top + 1.2)
+    canvas.via(*drain, "Metal1", "Metal2", width=0.7, height=1.2)
 
     # SOURCES
     middle = y + finger / 2
+    reach = min(finger - 0.4, 1.5)
     for stripe in odd:
-        canvas.via(x + stripe.center().x, middle, "Metal1", "Metal2")
-    canvas.wire("Metal2", x + odd[0].center().x, middle, x + odd[-1].center().x, middle)
+        canvas.via(x + stripe.center().x, middle, "Metal1", "Metal2", height=reach)
+    bar = max(0.3, reach - 0.1)
+    canvas.wire("Metal2", x + odd[0].center().x, middle, x + odd[-1].center().x, middle, width=bar)
     source = (x + odd[0].center().x, middle)
 
     # GATES
@@ -128,7 +183,8 @@ def mos(canvas, device, x, y, kind="nmos"):
     low, high = min(low, centre - 0.2), max(high, centre + 0.2)
     canvas.box("GatPoly", low, y - 0.7, high, y + gates[0].bottom + 0.01)
     gate = (centre, y - 0.44)
-    canvas.square("Cont", *gate, 0.16)
-    canvas.box("Metal1", centre - 0.25, y - 0.66, centre + 0.25, y - 0.22)
-    canvas.via(*gate, "Metal1", "Metal2")
+    span, _ = canvas.cuts("Cont", *gate, high - low, 0.3)
+    strip = max(span + 0.1, 0.5)
+    canvas.box("Metal1", centre - strip / 2, y - 0.66, centre + strip / 2, y - 0.22)
+    canvas.via(*gate, "Metal1", "Metal2", width=strip, height=0.44)
     return {"d": drain, "s": source, "g": gate, "right": x + cell.dbbox().right}

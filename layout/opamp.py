@@ -11,6 +11,9 @@ devices = netlist.read(NETLIST, "opamp")
 ports = netlist.ports(NETLIST, "opamp")
 
 BUS_PITCH = 1.6
+SPINE_WIDTH = 1.0
+STUB_WIDTH = 0.5
+STUB_CLEARANCE = 0.84  # a 0.7 um landing beside a passing stub, 0.24 um apart
 GAP = 3.5
 SEGMENTS = 8   # each bias resistor as this many straight rppd pieces in series
 MEANDER_X = 150.0
@@ -74,13 +77,6 @@ def transistors(canvas, y, entries, below, above, pins, kind):
     return height
 
 
-def resistor(canvas, device, x, y):
-    """Straight rppd; returns the centres of its bottom and top contact bars."""
-    cell = canvas.pcell("rppd", x, y, w=f"{device.um('w'):.3f}u", l=f"{device.um('l'):.3f}u", b=0)
-    bars = sorted(draw.boxes(cell, "Metal1"), key=lambda bar: bar.bottom)
-    return [(x + bar.center().x, y + bar.center().y) for bar in (bars[0], bars[-1])], cell.dbbox().height()
-
-
 def capacitors(canvas, y, groups, below, pins, x=0.0):
     """Groups of MIM units side by side, each on a shared bottom plate, with its top plates bridged
     on TopMetal1 and brought out below the group to a Metal5 island well clear of the bottom plate."""
@@ -98,29 +94,38 @@ def capacitors(canvas, y, groups, below, pins, x=0.0):
                 canvas.box("TopMetal1", x - 3.0 - plate.left - 0.5, y + 4.0 + side / 2 - 2,
                            x + plate.left + 0.5, y + 4.0 + side / 2 + 2)
             x += side + 3.0
-        canvas.box("TopMetal1", start + 1.0, y - 0.5, start + 3.0, y + 5.0)
-        canvas.via(start + 2.0, y + 0.5, "Metal2", "TopMetal1")
+        canvas.box("TopMetal1", start + 0.5, y - 1.0, start + 3.5, y + 5.0)
+        canvas.via(start + 2.0, y + 0.5, "Metal2", "TopMetal1", width=3.0, height=3.0)
         pins.append((below, top, (start + 2.0, y + 0.5)))
-        canvas.via(start + 6.0, y + 3.7, "Metal2", "Metal5")
-        pins.append((below, bottom, (start + 6.0, y + 3.7)))
+        # the bottom plate grows down to a landing clear of the MIM
+        canvas.box("Metal5", start + 4.5, y + 1.0, start + 7.5, y + 3.5)
+        canvas.via(start + 6.0, y + 2.2, "Metal2", "Metal5", width=3.0, height=2.2)
+        pins.append((below, bottom, (start + 6.0, y + 2.2)))
         height = max(height, side + 5.0)
         x += 4.0
     return height, x
 
 
 def compensation(canvas, y, below, pins):
-    """Cc, then the nulling and the two degeneration resistors."""
-    height, x = capacitors(canvas, y, COMPENSATION, below, pins)
-    for name in RESISTORS:
+    """The nulling resistor, Cc and the two degeneration resistors. The nulling resistor sits
+    beside Cc's top-plate landing, because a bus between them adds to its value."""
+
+    def resistor(name, x):
         device = devices[name]
-        (low, high), tall = resistor(canvas, device, x, y + 1.0)
         width = device.um("w")
+        # the top end's stub runs down past the bottom bar on the left
+        (low, high), tall = draw.rppd(canvas, device, x, y + 1.0, ends=((x + 1.0, x + width - 0.02), True))
         for net, point in ((device.nodes[0], (low[0] + width / 2 - 0.5, low[1])),
                            (device.nodes[1], (high[0] - width / 2 + 0.5, high[1]))):
-            canvas.via(*point, "Metal1", "Metal2")
             pins.append((below, net, point))
-        height = max(height, tall + 1.0)
-        x += width + 2.0
+        return tall + 1.0, x + width + 2.0
+
+    height, x = resistor(RESISTORS[0], 0.0)
+    tall, x = capacitors(canvas, y, COMPENSATION, below, pins, x)
+    height = max(height, tall)
+    for name in RESISTORS[1:]:
+        tall, x = resistor(name, x)
+        height = max(height, tall)
     return height
 
 
@@ -130,15 +135,15 @@ def meander(canvas, y, below, pins, x):
               for name in CHAIN for _ in range(SEGMENTS)]
     assert len(pieces) % 2 == 0
     bars, height = [], 0.0
-    for piece in pieces:
-        ends, height = resistor(canvas, piece, x, y + 1.0)
+    for index, piece in enumerate(pieces):
+        chain_end = index in (0, len(pieces) - 1)
+        ends, height = draw.rppd(canvas, piece, x, y + 1.0, ends=(chain_end, False))
         bars.append(ends)
         x += piece.um("w") + 1.2
     for index in range(len(bars) - 1):
         end = 1 if index % 2 == 0 else 0
         canvas.wire("Metal1", bars[index][end][0], bars[index][end][1], bars[index + 1][end][0], bars[index][end][1])
     for net, point in ((devices[CHAIN[0]].nodes[0], bars[0][0]), (devices[CHAIN[-1]].nodes[1], bars[-1][0])):
-        canvas.via(*point, "Metal1", "Metal2")
         pins.append((below, net, point))
     return height + 1.0
 
@@ -194,13 +199,13 @@ spine = {net: -6.0 - 1.5 * index for index, net in enumerate(spanning)}
 stubs = []
 for band, net, (x, y) in pins:
     target = bus[band, net]
-    canvas.wire("Metal2", x, y, x, target)
-    canvas.via(x, target, "Metal2", "Metal3")
+    canvas.wire("Metal2", x, y, x, target, STUB_WIDTH)
+    canvas.via(x, target, "Metal2", "Metal3", width=0.7, height=0.8)
     stubs.append((x, min(y, target), max(y, target), net))
 for first in range(len(stubs)):
     for second in range(first):
         a, b = stubs[first], stubs[second]
-        if a[3] != b[3] and abs(a[0] - b[0]) < 0.52 and a[1] < b[2] and b[1] < a[2]:
+        if a[3] != b[3] and abs(a[0] - b[0]) < STUB_CLEARANCE - 1e-6 and a[1] < b[2] and b[1] < a[2]:
             raise RuntimeError(f"stubs of {a[3]} and {b[3]} overlap at x = {a[0]:.2f}")
 
 reach = defaultdict(list)
@@ -210,10 +215,10 @@ for (band, net), y in bus.items():
     xs = reach[band, net] + ([spine[net]] if net in spine else [])
     canvas.wire("Metal3", min(xs) - 0.5, y, max(xs) + 0.5, y)
     if net in spine:
-        canvas.via(spine[net], y, "Metal3", "Metal4")
+        canvas.via(spine[net], y, "Metal3", "Metal4", width=SPINE_WIDTH, height=0.8)
 for net, x in spine.items():
     ys = [y for (band, other), y in bus.items() if other == net]
-    canvas.wire("Metal4", x, min(ys), x, max(ys))
+    canvas.wire("Metal4", x, min(ys), x, max(ys), SPINE_WIDTH)
 
 # The meander must clear every bus and row that it rises past.
 tallest = max(devices[name].um("l") / SEGMENTS for name in CHAIN) + bases[1] + 4.0
