@@ -113,7 +113,7 @@ for (net, x), y in highest.items():
         canvas.via(x, PLATE_BUS[net], "TopMetal1", "TopMetal2", width=2.0, height=PLATE_WIDTH)
     else:
         canvas.wire("Metal4", x, BUS[net], x, y - 0.3)
-        canvas.via(x, BUS[net], "Metal3", "Metal4")
+        canvas.via(x, BUS[net], "Metal3", "Metal4", width=1.0, height=0.8)
 
 # TOP-PLATE BUSES
 # TopMetal1 under the array, each dropped to its Metal3 bus outside the array on its own side.
