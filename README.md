@@ -44,7 +44,7 @@ From the make check of commit 7ce6bd1 (2026-12-23), all three configurations, ex
 
 <!-- end of rows -->
 
-The thd row binds on the extracted core, and tone ran both extracted blocks at every corner, so it is met on the extracted core. The drawn blocks are also signed off alone in the same run: the branch's feedthrough over 20 samples at tt in signoff/branch.toml, and the op-amp's pm_reset at every corner in signoff/opamp.toml (doc/drawn_core.md). The stretch row at 20 MS/s was -84.4 dBc on the first cut and is missed now, because the larger Cc of the reworked op-amp slews more slowly in a 23 ns hold. The noise and pm_reset rows are met with little margin at ff_hot; the split of the noise and the attempts on the op-amp are in doc/failure_notes.md. The noise estimate integrates the leakage shot noise of the open virtual ground in hold from 10 kHz, although the island is reset every 100 ns, so it overstates that share (about 50 uV at ff_hot on the schematic).
+The thd row binds on the extracted core, and tone ran both extracted blocks at every corner, so it is met on the extracted core. The drawn blocks are also signed off alone in the same run: the branch's feedthrough over 20 samples at tt in signoff/branch.toml, and the op-amp's pm_reset at every corner in signoff/opamp.toml (doc/drawn_core.md). The stretch row at 20 MS/s was -84.4 dBc on the first cut and is missed now, because the larger Cc of the reworked op-amp slews more slowly in a 23 ns hold. The noise and pm_reset rows are met with little margin at ff_hot; the split of the noise and the attempts on the op-amp are in doc/failure_notes.md. The noise row of that run integrated the leakage shot noise into the open virtual ground in hold from 10 kHz. The noise command now integrates it over the 50 ns hold window, which takes ff_hot from 196.99 to 194.10 uVrms on the extracted core (`signoff sim signoff/ciesh.toml noise` at the five corners, before and after the change).
 
 ## Model
 
@@ -119,7 +119,7 @@ Plain ngspice decks under benches/, except noise and model, which are commands. 
 | clockgen | gap_phi1_phi2_ns, gap_phi1_phi2d_ns, gap_phi2d_phi1_ns and gap_min_ns at the switch gates, whole S/H as the load | 24 s |
 | offset | offset_mv, signed (inputs at the common mode, 4 cycles) | 17 s per sample |
 | loop | pm_reset_deg, pm_hold_deg (Middlebrook double injection between g and the input gate) | 7 s |
-| noise | noise_uvrms, with noise_reset_uvrms and noise_hold_uvrms | 5 s |
+| noise | noise_uvrms, with noise_reset_uvrms, noise_hold_uvrms and the hold's leakage share from 10 kHz and over the window (noise_leakage_static_uvrms, noise_leakage_window_uvrms) | 5 s |
 | model | thd_model_dbc, thd_transistor_dbc, thd_error_db, each THD term, gain_error_pct, settling_model_pct, settling_opamp_pct, ft_model_db, ft_branch_db, ft_no_c2_db, ft_no_c2_branch_db, the noise terms (command; signoff runs it at tt, where its row is, and `make records` at every corner) | 189 s |
 | opamp_loop (signoff/opamp.toml) | pm_reset_deg and reset_crossover_mhz of one op-amp in its reset with the branch half as its load; dc_gain_028_db, dc_gain_048_db, dc_gain_068_db and unity_gain_mhz in hold; input_cap_pf; noise_density_nv at 10 MHz with gm1_ms and noise_factor (vn^2 gm1 / 4kT, gm1 of one input device) | 13 s |
 | opamp_slew (signoff/opamp.toml) | slew_rise_v_us and slew_fall_v_us of the same op-amp and load over a hold and the next reset | 12 s |
@@ -128,7 +128,7 @@ Plain ngspice decks under benches/, except noise and model, which are commands. 
 
 The CPU times are user time of `signoff sim signoff/ciesh.toml BENCH --corner tt --samples 0 -j 1` on this project's machine, with branch and opamp extracted (signoff/opamp.toml for opamp_loop and opamp_slew, signoff/branch.toml for branch_feedthrough). bias and opamp_slew feed no row, so CI does not run them. The THD, SINAD, gain and feedthrough figures come from measure/spectrum.py, the gaps from measure/gaps.py, the settling figures from measure/settling.py and the noise estimate from model/noise.py, each with its tests in tests/.
 
-The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands, which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on the island. The charge is the integral of the current through the switches that reset each island (the op-amp's reset device on rst and the C2 top reset switch), each cut at its island end by a zero-volt source, so every capacitance on the island in the simulated netlist counts, extracted wiring and gates included. It is referred to the input through the island charge that one volt of differential input leaves at 10 kHz (C1), measured in the same run. In hold it integrates the differential output. The two are added as uncorrelated, which overstates the low-frequency part that the reset cancels, mostly shot noise of leakage into the open virtual ground in hold. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
+The noise estimate holds each phase static and integrates ngspice's .noise from 10 kHz to 10 GHz. In reset it integrates the differential charge frozen on the two virtual-ground islands, which carries the R noise sampled on C1, the C2 reset switches, the reset switch across Cf and the op-amp noise sampled on the island. The charge is the integral of the current through the switches that reset each island (the op-amp's reset device on rst and the C2 top reset switch), each cut at its island end by a zero-volt source, so every capacitance on the island in the simulated netlist counts, extracted wiring and gates included. It is referred to the input through the island charge that one volt of differential input leaves at 10 kHz (C1), measured in the same run. In hold it integrates the differential output. The leakage of the junctions and gates into the open virtual ground makes a 1/f^2 part of that spectrum, which is fitted below 200 kHz and integrated over the 50 ns hold window instead of from 10 kHz (a shot current I leaves a charge variance q I T in a window T). The two phases are added as uncorrelated, which overstates the op-amp's low-frequency noise that the reset cancels. The command's docstring gives the derivation and says which way each approximation errs. rppd makes thermal noise in .noise (an rppd of 1.1 kohm with 0.38 pF gave 103 uVrms against 105 uVrms for kT/C), so the kT/C terms come from the simulation and not from formulas.
 
 ## Use
 
@@ -139,7 +139,7 @@ apt-get install make rsync
 python3 -m pip install -r requirements.txt
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make layout` draws the branch and the op-amp into build/gds/ with KLayout. `make check` runs the tests, draws the layout, extracts it (`make extract`: signoff's extraction with the parallel fingers merged into one device each by layout/parallel.py, which cut the tone bench's CPU time on the extracted core by 3.3 times) and then runs `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. In the run of the Results table all three configurations end in SIGNOFF PASS, and signoff/ciesh.toml took 556 s for its rows, the model bench among them, and 64 s for its three faults on 8 cores. signoff/pending still holds one item that no row of signoff judges, the pm_reset miss at a crossing outside the five corners (below).
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine (`signoff help`). `make layout` draws the branch and the op-amp into build/gds/ with KLayout. `make check` runs the tests, draws the layout, extracts it (`make extract`: signoff's extraction with the parallel fingers merged into one device each by layout/parallel.py, which cut the tone bench's CPU time on the extracted core by 3.3 times) and then runs `signoff run` on every configuration in signoff/; it is the test command that CI (.ci/run) calls. Only a last line of SIGNOFF PASS is signed off. In the run of the Results table all three configurations end in SIGNOFF PASS, and signoff/ciesh.toml took 556 s for its rows, the model bench among them, and 64 s for its three faults on 8 cores. signoff/pending also holds items that no row of signoff judges, the misses at crossings outside the five corners (below).
 
 These targets run outside CI:
 - `make sim` runs the tone bench at tt and plots its spectrum into build/.
@@ -147,7 +147,9 @@ These targets run outside CI:
 - `make records` runs the model bench at every corner and writes doc/long_records.md with the long spectrum and the linearity from the model, misses included.
 - `make tables RUN="..."` writes the results tables of the README and the datasheet from the last `make check`, and `make budget RUN="..."` writes doc/error_budget.md from it and from `make records`.
 
-`make crossings` runs outside CI. It runs each block's shortest bench once at the crossings that the specification's ranges allow (slow and cold at 1.0 V, fast and hot at 1.0 V with low and with high passives, slow silicon with low passives, fast silicon with high passives, slow and hot at 1.32 V) through a configuration that it generates under build/crossings/, and writes doc/crossings.md, failures included. It exits non-zero when any run failed. The pairs of configuration and bench are listed in the Makefile. The last run, on the extracted core, took 1 minute 52 seconds of wall time with 6 jobs (9.4 CPU minutes). It found one miss: pm_reset at slow silicon, 1.0 V and 125 C with low-valued passives is 52.0 deg in the S/H's loop bench and 53.1 deg in opamp_loop, against 55 deg. That case stands in signoff/pending.
+`make crossings` runs outside CI. It runs every row's bench (tone, tone35, step, loop, noise and clockgen of signoff/ciesh.toml, opamp_loop and opamp_slew of signoff/opamp.toml, bias on the schematics and branch_feedthrough) over the grid that the specification's ranges allow: process ss, ff, sf and fs, supply 1.0 and 1.32 V, temperature -40 and 125 C, and passives low (bcs) and high (wcs), 32 points named like ss_1v0_m40_wcs. It generates a configuration with those corners under build/crossings/, stops before any run if a listed bench does not exist, and writes doc/crossings.md with every figure, every failed run and the rows that signoff judged, with each miss placed at its crossings at the top. It exits non-zero when any run failed. The pairs of configuration and bench are listed in CROSSING_BENCHES of the Makefile, and CROSSING_JOBS sets the number of runs at once.
+
+The last run (commit bd6913f, the extracted core before the via arrays) took 239 CPU minutes and 133 minutes of wall time with 2 jobs, of which about 15 minutes were pauses for other short runs. pm_reset misses at four crossings, all hot with low passives (52.0 to 53.5 deg in the S/H's loop bench, 53.1 to 54.9 deg in opamp_loop, against 55), settling at eight, all hot, from 0.105 % (ss, 1.0 V, 125 C with low passives) to 0.94 % (ff, 1.0 V, 125 C with high passives, and 0.52 % at sf there), and thd_high_common_mode at ff, 1.0 V, 125 C with high passives (-59.84 dBc against -60). opamp_slew stopped with 'timestep too small' at 11 of the 16 cold crossings, so the slew is not known there. That run's noise column comes from the noise command before the leakage window; with the window the worst crossing is ss, 1.0 V, 125 C with low passives at 198.27 uVrms (noise bench alone over the grid on the same core). These cases are not mended yet and stand in signoff/pending.
 
 signoff/ciesh.limits.toml, signoff/branch.limits.toml and signoff/opamp.limits.toml are equal copies of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet, each with its reason.
 

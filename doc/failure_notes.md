@@ -219,6 +219,14 @@ A larger resistor moves the left-half-plane zero below the second pole, and the 
 
 `make crossings` on the extracted core found pm_reset at 52.0 deg (loop bench of the S/H) and 53.1 deg (opamp_loop) at slow silicon, 1.0 V and 125 C with low-valued passives, against 55 deg. Fast and hot at 1.0 V with low passives gave 55.1 and 56.1 deg. With the passives low, Cc and the nulling resistor are both about 10 % low, so the crossover rises while the zero falls back towards the second pole. The sweep above shows that a larger nulling resistor buys the margin but breaks the settling at ss_hot, and the output capacitor that sets the second pole also holds the noise row, which has 3 uV of margin at ff_hot. This is not mended yet and stands in the pending list.
 
+### Crossing grid
+
+Over the 32 points of `make crossings` (extracted core, every row's bench) pm_reset is below 55 deg at four crossings, all at 125 C with low passives, and settling is above 0.1 % at eight, all at 125 C, worst at ff, 1.0 V with high passives (0.94 %), where thd_high_common_mode also misses (-59.84 dBc). With high passives the nulling resistor and Cc are about 10 % high, which moves the zero below the second pole and leaves the slow doublet of the sweep above. With low passives the zero falls back towards the second pole and the margin goes. A fixed rppd cannot serve both sides, so the cases stay open for the reworked compensation and stand in the pending list.
+
+### Wiring resistance of the drawn core
+
+The first drawn core had one cut on every via level and the nulling resistor at the far end of the compensation row. A one-off Magic resistance extraction (typical figures) put about 249 ohm in series with the 500 ohm nulling resistor (68 ohm on first, 84 ohm on miller, of which 160 um of Metal3 bus, and 96 ohm on out) and about 123 ohm in the reset path from out to the p-side g plates. The benches simulate a capacitance-only extraction, so none of it was seen. Every terminal, capacitor stack and resistor end now has a via array through the shared helpers, the op-amp's stubs are 0.5 um with four-cut landings and its spines 1 um, the nulling resistor sits beside Cc's top plate, and the branch's plate buses and drops are wider. That leaves 61 ohm and 36 ohm, mostly metal ("Drawn core", section "Vias and series resistance", has the split and the cut counts).
+
 ## Model of errors and noise
 
 ### Settling term from the step's slopes
