@@ -52,7 +52,7 @@ model/ is a model of the errors and noise of the S/H. model/charge.py holds equa
 
 At tt the THD is set by the op-amp's gain over the output swing in hold, with the pull-up AC-coupled (class AB). In the model bench's run of `make records` on the extracted core, the model gives -94.5 dBc and the transistors -93.0 dBc, 1.5 dB apart (model_agreement, within 3 dB). The feedthrough of the branch alone is -73.5 dB in the model and -74.6 dB on the transistors, and without C2 both give -35.9 dB, which is 20 log k with k = 0.016. The model bench's docstring says which term sets the THD at each corner and how that was shown. At ff_hot the model is 12 dB too optimistic, because it carries no leakage of the off switches at the virtual grounds. doc/error_budget.md lists every term at every corner beside the transistor figures of the same rows, and doc/long_records.md has a 4096-sample spectrum and the linearity over a slow ramp from the model at every corner.
 
-The capacitor slip planted in the branch netlist (every unit 11.76 um long instead of 15.76 um) reaches the extraction through the layout script's sizes, so LVS still matches. In the faults check of the Results run the noise row catches it at ff_hot (217.9 uVrms against 200). A one-off run of the model bench at ff_hot on the slipped netlist moved the model's kT/C term from 112.7 to 126.9 uVrms and its total noise from 203.0 to 212.3 uVrms.
+The capacitor slip planted in the branch netlist (every unit 11.76 um long instead of 15.76 um) reaches the extraction through the layout script's sizes, so LVS still matches. In the faults check of the Results run the noise row catches it at ff_hot (217.9 uVrms against 200). With the noise command's hold window it still does, at 213.3 uVrms on the layout before the via arrays and 214.2 uVrms with them (`signoff sim` of the noise bench on a patched copy after `make extract`). A one-off run of the model bench at ff_hot on the slipped netlist moved the model's kT/C term from 112.7 to 126.9 uVrms and its total noise from 203.0 to 212.3 uVrms.
 
 ## Drawn core
 

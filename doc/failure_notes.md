@@ -225,7 +225,7 @@ Over the 32 points of `make crossings` (extracted core, every row's bench) pm_re
 
 ### Wiring resistance of the drawn core
 
-The first drawn core had one cut on every via level and the nulling resistor at the far end of the compensation row. A one-off Magic resistance extraction (typical figures) put about 249 ohm in series with the 500 ohm nulling resistor (68 ohm on first, 84 ohm on miller, of which 160 um of Metal3 bus, and 96 ohm on out) and about 123 ohm in the reset path from out to the p-side g plates. The benches simulate a capacitance-only extraction, so none of it was seen. Every terminal, capacitor stack and resistor end now has a via array through the shared helpers, the op-amp's stubs are 0.5 um with four-cut landings and its spines 1 um, the nulling resistor sits beside Cc's top plate, and the branch's plate buses and drops are wider. That leaves 61 ohm and 36 ohm, mostly metal ("Drawn core", section "Vias and series resistance", has the split and the cut counts).
+The first drawn core had one cut on every via level and the nulling resistor at the far end of the compensation row. A one-off Magic resistance extraction (typical figures) put about 249 ohm in series with the 500 ohm nulling resistor (68 ohm on first, 84 ohm on miller, of which 160 um of Metal3 bus, and 96 ohm on out) and about 123 ohm in the reset path from out to the p-side g plates. The benches simulate a capacitance-only extraction, so none of it was seen. Every terminal, capacitor stack and resistor end now has a via array through the shared helpers, the op-amp's stubs are 0.5 um with four-cut landings and its spines 1 um, the nulling resistor sits beside Cc's top plate, and the branch's plate buses and drops are wider. That leaves 61 ohm and 36 ohm, mostly metal, and with those added to a scratch copy of the extracted op-amp settling at ss_hot is 0.294 % against 0.1 %, so the compensation must also cover the drawn wiring ("Drawn core", section "Vias and series resistance", has the split and the cut counts).
 
 ## Model of errors and noise
 
