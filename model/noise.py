@@ -33,7 +33,7 @@ which is also the variance of a Poisson count of I T / q electrons. (2 q I T wou
 one-sided density to the two-sided integral.) At the output this is G^2 q I T / C^2 = 2 pi^2 A T,
 so neither I nor C is needed: A is fitted to the hold spectrum itself as A / f^2 + F / f + W over
 the lowest frequencies (F the op-amp's flicker noise), A / f1 is taken out of the hold's integral
-and 2 pi^2 A T put in. The static figure is about 1 / (2 pi^2 f1 T) = 100 times the windowed one.
+and 2 pi^2 A T put in. The static variance is about 1 / (2 pi^2 f1 T) = 100 times the windowed one.
 
 Which way the approximations err:
 
