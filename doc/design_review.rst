@@ -221,3 +221,189 @@ drawn core and its faults are covered as follows.
      - The model bench (model_agreement at tt: 1.5 dB), ``make records`` and
        ``doc/error_budget.md``. The model misses ff_hot by 12 dB, because it carries no leakage
        at the virtual grounds (failure notes).
+
+The landed core was reviewed again from a fresh clone, this time outside the five corners: the
+tone, step, loop and noise benches at eight crossings of process, supply, temperature and passives
+on the extracted core, a supply sag, a power-up ramp, 6 dB of overdrive, the reference current
+20 % off and runs of equal full-scale samples. The findings on the circuit lead back to the
+op-amp's second stage. In the reworked second stage the pull-up's gate is refreshed late in every
+reset by a switched replica loop, in place of the bias that the coupling capacitors stored, and
+``make sensitivity`` runs the nulling resistor at 0.8 and 1.2 times its value. Neither is built
+yet. The benches that judge them are, and the rows that the landed core misses stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Runs of equal full-scale samples at 0.35 V common mode, tt. A +FS sample after a run of -FS
+       is held 0.82 mV below one after five +FS, and -FS differs by 1.33 mV (1.0 to 1.5 mV at ss_hot
+       and ff_hot, schematic), put at 0.17 % of a 0.8 V step. The step bench alternated the signs,
+       so the memory sat at one level, and its line fitted to a stretched hold took the slow tail
+       for droop. The class-AB pull-up's gate carries about 15 mV of the recent outputs through a
+       refresh switch too weak for a 48 ns reset, and the reset leaves about 0.5 mV at g with the
+       previous sample's sign.
+     - serious
+     - The replica loop sets the pull-up's gate afresh late in every reset, so it keeps nothing
+       of the last sample, and the reset's tail at g must settle too. The step bench reads the
+       first full-scale sample after a run of four of the other sign against a stretched hold
+       after a run of its own sign, and a memory bench runs five equal samples and single
+       reversals. The step bench refers its error to the 0.4 V final value, not to the
+       step, and on that basis 1.33 mV is 0.33 %.
+     - Settling row (``step.settle_error_pct``) and project row memory (``memory.memory_mv``,
+       at most 0.4 mV) at every corner, and ``tests/test_settling.py`` for a tail that spans
+       samples. The landed core misses both at every corner (0.204 to 0.335 % and 1.02 to
+       1.88 mV), and both are open in ``signoff/pending``. ``make crossings`` now includes the
+       memory bench, which has not run over the grid yet.
+   * - The supply sags from 1.32 to 1.0 V in 50 ns during the tone. At ff_hot eight held
+       samples are off by up to 169 mV and at ss_cold by up to 97 mV. The first cut lost 5 mV
+       on one sample. The pull-up's gate is coupled to the first stage, which is referred
+       to vss, so the pull-up's source-gate voltage falls from 0.455 to 0.32 V with the supply
+       (schematic) and recovers over eight resets.
+     - serious
+     - The replica loop sets the pull-up's source-gate voltage afresh late in every reset, so
+       after a sag the bias follows vdd from the next reset on. A sag bench judges each held
+       sample against the same deck at a constant supply equal to its own. The finding does not
+       say what its 169 and 97 mV were judged against, and the sag bench gives 271.2 mV at
+       ff_hot on the schematic, so those figures are not used.
+     - Project row sag (``sag.sag_error_mv``, at most 0.78 mV) at every corner, with
+       ``sag_edge_mv`` and ``sag_static_mv`` printed apart. The landed core gives 54.8 to
+       295.5 mV, and the row is open in ``signoff/pending``.
+   * - Settling is 0.94 % at ff, 1.0 V, 125 C and 0.52 % at sf, 1.0 V, 125 C, both with
+       high-valued passives, and THD at 0.35 V common mode is -59.8 dBc at the first. pm_reset
+       is 52.0 deg at ss, 1.0 V, 125 C and 53.5 deg at fs, 1.32 V, 125 C, both with low-valued
+       passives. The five corners never skew the transistors against each other or against the
+       passives.
+     - serious
+     - The second stage is reworked as above, and ``make sensitivity`` moves the nulling resistor by
+       20 % either way. ``make crossings`` runs every row's bench over the grid of process (ss, ff,
+       sf, fs), supply (1.0, 1.32 V), temperature (-40, 125 C) and passives (low, high), 32 points,
+       and each miss is mended or listed.
+     - The Crossings record of ``make crossings`` (``benches/crossings.py``), last run on the
+       extracted core before the via arrays and the rework. Its misses (pm_reset at four
+       crossings, settling at eight, thd_high_common_mode at one) and the opamp_slew runs that
+       stopped at 11 cold crossings are open in ``signoff/pending``.
+   * - At ss_hot 50 ohm in series with the 500 ohm nulling resistor raises settling from 0.054
+       to 0.206 % and 100 ohm to 0.371 % (schematic), and 40 ohm in the reset path costs
+       0.65 deg of pm_reset at ff_hot, where the margin is 0.9 deg. The drawn op-amp had one cut
+       per via level, about 60 ohm on the miller net alone, and the extraction carries
+       capacitance only.
+     - serious
+     - Every terminal, capacitor stack and resistor end has a via array, which leaves about
+       61 ohm on the compensation path and 36 ohm on the reset path at typical, estimated from
+       the cut counts and a one-off resistance extraction. Added to a copy of the extraction,
+       they take settling at ss_hot to 0.294 %. The reworked second stage must meet settling and
+       both phase margins with the nulling resistor at 0.8 and 1.2 times its value, which
+       covers that wiring.
+     - ``make sensitivity`` against the settling, pm_reset and pm_hold rows at every corner,
+       not built yet. The via arrays and the estimate are in "Drawn core", section "Vias and
+       series resistance", with ``tests/test_layout_vias.py``. The wiring's cost is open in
+       ``signoff/pending``.
+   * - The noise estimate integrated the leakage shot noise into the open virtual ground from
+       10 kHz, about 52 uV at ff_hot, although each island floats for about 50 ns. It also adds
+       the reset and hold op-amp noise as uncorrelated, although the reset cancels the
+       low-frequency part. The row is met either way, but its margin is hidden.
+     - moderate
+     - The noise command fits the 1/f^2 part of the hold spectrum below 200 kHz and integrates it
+       over the 50 ns hold window, and its docstring says which way each remaining approximation
+       errs. The window gives a charge variance of q I T from the two-sided density q I, not the
+       2 q I T that the finding gave for its fix. The change moved the ff_hot total (next column)
+       less than a 52 uV share would, which puts the old static share on the extracted core near
+       34 uV.
+     - Noise row (``noise.noise_uvrms``, with ``noise_leakage_static_uvrms`` and
+       ``noise_leakage_window_uvrms``) at every corner, and ``tests/test_noise.py`` (a known
+       shot current gives q I T, the window scales the leakage share alone). The window took
+       ff_hot from 196.99 to 194.10 uVrms (``signoff sim`` of the noise bench at the five
+       corners, extracted core). Met.
+   * - The supply ramps from 0 to 1.0 V in 1 us at ss_cold. The held samples still alternate
+       by 1 mV (1.2 LSB) at 2 us and settle under 0.1 LSB only near 3 us, where the first cut
+       was within 0.65 mV at 2.05 us. The cause is the stored pull-up bias of the two rows
+       above.
+     - moderate
+     - As the two rows above. We aim for every sample within 1 LSB (0.78 mV) from 1 us after
+       the supply reaches 1.0 V. The finding does not say whether its times count from the
+       start of the ramp or from 1.0 V, and the power-up record counts from 1.0 V.
+     - ``make powerup`` at the process, passives and temperature of ss_cold and ff_hot, with
+       every sample in the Power-up record. On the landed core ss_cold misses the aim by one
+       sample (0.913 mV at 1.05 us) and ff_hot meets it. The aim is not a row, so it is
+       recorded and not listed in ``signoff/pending``.
+
+The revised plan for the second stage, the compensation, the benches and the drawn top level was
+reviewed by hand, with single-device operating points at the landed sizes and short calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A triode MOS nulling element biased from a replica of the driver tracks 1/gm2 within
+       about 10 %, but saturates in the rising slew of every hold. At 500 ohm it carries 113 uA
+       (ss_cold) to 131 uA (ff_hot) against the 0.45 to 0.6 mA that Cc draws, so the second
+       stage slews uncompensated, and a sensitivity run that scales a linear element cannot
+       show it.
+     - serious
+     - The reworked second stage keeps the rppd nulling resistor, which has no saturation
+       current to limit Cc's slew current, and ``make sensitivity`` runs it at 0.8 and 1.2
+       times its value.
+     - The settling row with the full-scale step and ``opamp_slew`` at every corner and over the
+       crossing grid, and ``make sensitivity``, not built yet. opamp_slew stops at 11 of the 16
+       cold crossings, which is open in ``signoff/pending``.
+   * - Of the three second-stage options, the floating class-AB control has -0.02 V left at ss,
+       1.0 V, -40 C (0.59 V and 0.43 V of gate drive), class A needs about 3.7 mW in all, and a
+       refresh follower of about 200 uA that settles 2 x 5.6 pF within one reset after a sag
+       gives 2.01 to 2.16 mW against 2 mW. An NMOS refresh switch sized for 1 kohm at 1.0 V,
+       125 C reads 4.3 kohm at sf, 1.0 V, -40 C.
+     - serious
+     - The refresh is kept, as the switched replica loop late in every reset. Its current
+       counts against the power row at tt, and its switch must conduct at its worst crossing
+       (sf, 1.0 V, -40 C).
+     - Power row (``power.power_mw``, 1.921 mW at tt on the landed core, without the loop), the
+       memory and sag rows, both open in ``signoff/pending``, and the memory bench in
+       ``make crossings``, which has not run over the grid yet.
+   * - A final value from repeated holds of the same input carries the same incomplete in-hold
+       settling as the step sample, because every hold starts from the same reset, so the
+       0.94 % and 0.52 % crossings would read as met. The reset alone leaves about 0.5 mV at g
+       with the previous sample's sign, above the 0.4 mV memory row, whatever the pull-up bias
+       does.
+     - serious
+     - The step bench takes the final value from a stretched hold after a run of four of the
+       same input, extrapolated past the droop, and reads the first sample after a run of four
+       of the other sign. The memory bench prints g at the end of each reset by history
+       (``g_memory_mv``). The reset's slow tail is not mended yet.
+     - Settling and memory rows at every corner, and ``tests/test_settling.py`` (a residual
+       that every hold shares, a tail across samples). ``g_memory_mv`` is 0.07 to 0.60 mV on
+       the landed core. Both rows are open in ``signoff/pending``.
+   * - The sag row as first worded judged the samples against a sine fitted over all 32, so the
+       lost edge sample (169 mV at ff_hot) moved the others' reference by up to 0.093 of its
+       error, and any edge sample over 8.4 mV failed a perfectly recovered S/H. The edge sample
+       cannot be saved, because after the fall at ss_cold the output devices' gate drive drops
+       from 1.02 to 0.70 V until the next reset. The rise was not defined.
+     - serious
+     - Each sample is judged against the same deck at a constant supply equal to its own. The
+       two samples whose reset or hold sees a ramp are printed apart (``sag_edge_mv``), as is
+       the static difference between 1.32 and 1.0 V (``sag_static_mv``). The fall and the rise
+       each take 50 ns and start 10 ns into a reset, seven samples apart.
+     - Sag row and ``tests/test_sag.py``, whose synthetic record passes a 169 mV edge sample and
+       fails a 1 mV step after it. The row is open in ``signoff/pending``, because the landed
+       core misses it.
+   * - Power at tt as the locked row of the drawn bias and clock generator cannot fail for their
+       layouts, because the extraction carries capacitance only and 100 fF more on a clock line
+       costs 1.4 uW. THD on the whole drawn S/H repeats ``signoff/ciesh.toml`` and is blind to
+       slips in the routes between blocks, which are linear. phi2d beside gp (5 fF) gives about
+       2.2 mV of offset and inp beside gn (5 fF) about -56 dB of feedthrough, with THD
+       unchanged.
+     - serious
+     - The drawn bias and clock generator each hold the settling row at every corner, which
+       their currents, coupling and phase edges set. The whole drawn S/H holds the feedthrough
+       row over the mismatch run at tt, and a route slip is planted in its top level.
+     - The locked limits are copied (``signoff/bias.limits.toml``,
+       ``signoff/clockgen.limits.toml``, ``signoff/ciesh_drawn.limits.toml``). The drawn bias,
+       clock generator and top level, their three configurations and the top-level fault are
+       not built yet, and the three configurations are open in ``signoff/pending``.
