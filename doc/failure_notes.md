@@ -280,3 +280,55 @@ A first version of the deck drove the clock's high level from vdd itself, and ev
 ### Power-up
 
 `make powerup` ramps the supply from 0 to 1.0 V in 1 us with the tone running, at the process, passives and temperature of ss_cold and ff_hot, and compares every sample after the ramp with the same deck at a constant 1.0 V (doc/powerup.md). At ss_cold the samples alternate by up to 1.56 mV 0.65 us after the supply reaches 1.0 V and by 0.91 mV at 1.05 us, so one sample misses the aim of 1 LSB (0.78 mV) from 1 us on, and from 1.15 us every sample is within 0.7 mV. At ff_hot every sample is within 1 LSB from 0.55 us, with 0.69 mV left at 1.05 us. The cause is the same stored pull-up bias as above. The run took 21.6 CPU minutes for both corners.
+
+## Second stage with a refreshed pull-up bias
+
+In the reworked second stage the pull-up's gate (gate_load) gets its bias late in every reset from a replica loop: a half-size replica of the pull-up, switched to vdd, sinks 50 uA from a driver replica, and its drain is closed onto gate_load through 2 kohm, so gate_load settles to the replica's source-gate voltage below vdd. The loop is open in hold, and the coupling capacitors carry the class-AB swing as before. The figures below are `signoff sim --schematic` runs of the named benches, one corner a run.
+
+### Attempt 1: wider mirror and pull-up, 461 ohm nulling resistor
+
+The hold's residual at ss_hot and ff_hot was in-hold settling. The first stage falls to 0.09 to 0.13 V while the output rises 0.54 V, the mirror enters triode, and the loop then settles slowly. The mirror went to 160u, the pull-up and its replica were widened by half, and the nulling resistor went to 461 ohm.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_error_pct (%) | 0.0257 | 0.0290 | 0.0144 | 0.0123 | 0.0987 |
+| memory_mv (mV) | 0.036 | 0.328 | 0.105 | 0.018 | 0.048 |
+
+pm_reset was 72.1 to 87.8 deg and pm_hold at least 86.0 deg, and noise 199.95 uVrms at ff_hot (noise command before its leakage window). Power at tt was 2.001 mW, a miss. sag_error_mv was 2.94 at ss_cold and 2.47 at ff_hot.
+
+### Attempt 2: refresh window timing and coupling capacitance
+
+After the fall only the next sample is off. At ff_hot its reset starts from a hold that lost 137 mV, the reset is still ringing when the window opens, and first is still rising by 2.5 mV/ns when it closes. That current through the loop's 2 kohm and its switch leaves gate_load 30 mV above the constant-supply run, and the sample is 2.5 mV low. The bias lines are also still 5 to 7 mV off vdd 100 ns after the fall (vbp and vbp_load against vdd). Four changes were run (sag at ss_cold and ff_hot, step at ss_hot and ff_hot):
+
+| Change | sag ss_cold (mV) | sag ff_hot (mV) | settling ss_hot (%) | settling ff_hot (%) |
+|---|---|---|---|---|
+| none (attempt 1) | 2.94 | 2.47 | 0.014 | 0.099 |
+| coupling 3 to 2 pF | 1.45 | 2.94 | 0.273 | 0.509 |
+| window resistor 100 to 60 um | 0.40 | 2.60 | 0.174 | 0.175 |
+| both | 0.31 | 2.65 | 0.655 | 0.612 |
+| window resistor 25 um (opens about 4 ns into reset) | 1.02 | 1.41 | 0.071 | 0.108 |
+
+Less coupling costs the class-AB drive that the hold's slew needs, and an earlier window fixes gate_load while first still slews, so neither was kept. With the 25 um window memory_mv at ff_hot rose to 0.79 mV. The sag row stays open.
+
+### Attempt 3: window logic crowbar current and tail trim
+
+A split of the supply current at tt (a copy of the power deck with a 0 V source in each block's supply) gave 1.436 mW in both tails, 0.378 mW in both second stages, 0.043 mW in the refresh loops, 0.044 mW in the window logic, 0.030 mW in the bias, 0.051 mW in the vref follower and 0.019 mW in the clock generator. The window logic's first inverter sees an RC ramp of tens of ns and draws a crowbar current of about 18 uA on average. A long and narrow first inverter with a sharpening stage took power to 1.970 mW, but it moved the window by a few ns, and settling then missed at ss_hot and ff_hot:
+
+| Window resistor length (um) | 80 | 90 | 100 | 115 | 130 |
+|---|---|---|---|---|---|
+| settling ss_hot (%) | 0.173 | 0.140 | 0.102 | 0.053 | 0.128 |
+| settling ff_hot (%) | 0.106 | 0.110 | 0.118 | 0.125 | 0.128 |
+
+At 115 um the nulling resistor at 0.9 and 1.1 times gave 0.129 and 0.073 % at ss_hot and 0.122 and 0.117 % at ff_hot. The settling at ss_hot moves by several times with a few ns of window timing, which shows how little margin the refresh leaves. The window logic was kept as it was, and the tails were trimmed instead. At 590 uA (59 units of vbp) power was 1.977 mW at tt and settling 0.026 % at tt, 0.025 % at ss_hot and 0.105 % at ff_hot, but the layout splits the tail into two equal halves, so the tails went to 580 uA (58 units). That gives 1.953 mW at tt, settling of 0.027 % at tt, 0.036 % at ss_hot and 0.112 % at ff_hot, and memory_mv of 0.068 mV at ff_hot. A pull-up of 176u with an 88u replica on top of the 590 uA tails gave 0.020, 0.076 and 0.103 %, and with the long first inverter as well 0.015 % at ss_hot and 0.118 % at ff_hot. The settling row stays open at ff_hot, and the refresh's timing sensitivity is the next thing to remove.
+
+### Noise of the reworked second stage
+
+The reworked second stage has not replaced the landed op-amp, because the binding noise row misses at ff_hot on its extraction. The noise bench at ff_hot (`signoff sim signoff/ciesh.toml noise --corner ff_hot`) gives:
+
+| Op-amp | noise_reset_uvrms | noise_hold_uvrms | noise_uvrms |
+|---|---|---|---|
+| landed, extracted | 133.72 | 141.53 | 194.71 |
+| reworked (attempt 3, 580 uA tails), schematic | 135.75 | 147.41 | 200.39 |
+| reworked (attempt 3), extracted | 140.68 | 149.81 | 205.51 |
+
+The hold share rises with the pull-up's width. Back at 96u (replica 48u) the schematic gives 197.03 uVrms, but settling goes to 0.139 % at ss_hot and 0.136 % at ff_hot. With 5.25 pF on the output instead of 3.5 pF it gives 196.15 uVrms and settling of 0.207 % and 0.251 %. The mirror's width and length, the loop resistor and the nulling resistor moved the total by less than 2 uVrms. The extraction adds about 5 uVrms over the schematic, mostly in the reset share, and its cause is not found yet. The settling, memory and sag rows therefore stay open on the landed core. On the reworked stage memory was met at every corner in attempt 1 (0.018 to 0.328 mV) and at ff_hot in attempt 3 (0.068 mV), settling misses at ff_hot by about a tenth after three attempts, and sag missed by three to four times at ss_cold and ff_hot in attempt 1 and at ff_hot by 1.4 to 2.9 mV in every change of attempt 2 (all schematic).
