@@ -182,8 +182,9 @@ drawn core and its faults are covered as follows.
    * - The crossings that the ranges allow (slow and cold, fast and hot at 1.0 V, passives
        against transistors) were not run, and bias and clockgen had no bench of their own.
      - serious
-     - Short bias and clockgen benches, and ``make crossings``, which runs each block's shortest
-       bench at six crossings and records the results, failures too.
+     - Short bias and clockgen benches, and ``make crossings``, which ran each block's shortest
+       bench at six crossings and now runs every row's bench over 32 points, recording the
+       results, failures too.
      - ``doc/crossings.md`` (bias, clockgen, opamp_loop, branch_feedthrough, and the S/H's loop
        and feedthrough). pm_reset misses at slow silicon, 1.0 V and 125 C with low passives
        (52.0 deg), which is not mended yet and stands in ``signoff/pending``.
