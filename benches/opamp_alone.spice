@@ -39,15 +39,6 @@ Vinp inp vref dc 0 ac 0
 * LOOP BREAK
 * between the virtual ground and the inverting input gate
 Vinject forward g dc 0 ac 0
-Iinject 0 g dc 0 ac 0
-
-* HOLD DC PATH
-* g has no DC path in hold. This sets out = g + Vset at DC and is open above a few hundred Hz.
-Lpath out set 1e6
-Vset set g dc 0
-* 1 Gohm across the inductor, because without it the transient stalled in its first steps at
-* some corners and with an unstable reset loop
-Rdamp out set 1e9
 
 * BRANCH HALF AT THE VIRTUAL GROUND
 * C1 reaches ground through R and the 100 ohm source, Cf sits across the reset switch and C2
@@ -91,14 +82,3 @@ Cload out 0 1p
 Xwire_g g vss cparasitic c=40f
 Xwire_out out vss cparasitic c=40f
 Xwire_x x vss cparasitic c=60f
-
-* FIRST-STAGE TRANSCONDUCTANCE PROBE
-* Open (1 fF) except in the gm run, where 1 nF holds the first-stage output at AC ground.
-Vfirst xdut.first first_probe dc 0
-Cfirst first_probe 0 1f
-
-* KT REFERENCE
-* The thermal noise of this resistor gives 4kT at the corner's temperature.
-Vkt kt_source 0 dc 0 ac 0
-Rkt kt_source kt 1k
-

@@ -1,5 +1,6 @@
 * Ciesh op-amp alone: reset loop gain, hold gain, input capacitance and noise
 .include benches/opamp_alone.spice
+.include benches/opamp_small_signal.spice
 
 .control
 * Keep the supply in a variable, because after an analysis a vector named vdd is the node voltage.

@@ -9,11 +9,8 @@ set supply = "$&vdd"
 * The hold phase lifts out from vref to about vref + 0.5 V when S1 pulls x down, and the next
 * reset brings it back. Each edge's steepest slope over 1 ns is taken on a 20 ps grid.
 save out
-* The transient runs with the hold DC path at 1 kH and gmin at 1e-15 S. With the path at 1 MH,
-* 1 H or 1 kH and the default gmin, it stalled in its first steps at one corner or another, on
-* the extracted op-amp or on the schematic. 1 kH is above 60 Gohm at 10 MHz.
-alter lpath = 1e3
-option gmin=1e-15
+* The deck leaves out the hold DC path and the probes of opamp_loop, on which this transient
+* stalled at one corner or another whatever the path's inductance and gmin.
 tran 20p 140n 0 20p
 linearize out
 let last = length(time) - 1

@@ -55,23 +55,6 @@ class ClockParams:
     gaps_ns: dict
 
 
-# TRANSIENT RETRY
-
-def run_shunted(text, name, folder):
-    """Run a transient deck, and once more with 1 Tohm from every node to ground if it stalls.
-
-    The op-amp's transients stall at the start at ff_cold on the extraction unless every node has
-    a DC path, and with that path they stalled at the phase edge at ss_cold and ff_hot, so neither
-    setting serves every corner alone. A Tohm moves no node by more than a picoampere's worth.
-    """
-    try:
-        return run(text, name, folder)
-    except SimulationError:
-        if ".control\n" not in text:
-            raise
-        return run(text.replace(".control\n", ".control\noption rshunt=1e12\n", 1), name, folder)
-
-
 # HOLD TRANSFER
 
 HOLD_DECK = """* Ciesh op-amp hold transfer over the output swing
@@ -80,9 +63,6 @@ HOLD_DECK = """* Ciesh op-amp hold transfer over the output swing
 {circuit}
 .control
 save out g inp phi2d
-* With the 1 MH DC path and the default gmin the transient stalled at ss_cold and ff_hot.
-alter lpath = 1e3
-option gmin=1e-15
 {runs}
 .endc
 .end
@@ -100,7 +80,8 @@ def hold_circuit():
     Only the first edge of each phase source is kept, because the bench's own timing returns to
     reset at 90 ns and phi2d already falls at 89.4 ns. Each edge takes EDGE_NS, near the clock
     generator's own edges, because with the bench's 0.1 ns edges the transient stalled at the
-    phase edge at tt on the extraction whatever its gmin.
+    phase edge at tt on the extraction whatever its gmin. The circuit has none of opamp_loop's
+    small-signal elements, which made the transient stall at random corners and levels.
     """
     text = (ROOT / "benches" / "opamp_alone.spice").read_text()
     for phase in ("phi1", "phi2", "phi2d"):
@@ -174,7 +155,7 @@ def hold_transfer(folder, header, netlist, settle_ns=SETTLE_NS, levels=INPUT_LEV
         (folder / f"hold_{index}.trace").unlink(missing_ok=True)
         runs.append(HOLD_RUN.format(level=level, step=STEP_NS, stop=stop, index=index))
     deck = HOLD_DECK.format(header=header, netlist=netlist, circuit=hold_circuit(), runs="".join(runs))
-    run_shunted(deck, "opamp_hold", folder)
+    run(deck, "opamp_hold", folder)
     return read_holds(folder, levels, settle_ns)
 
 
@@ -238,7 +219,7 @@ def opamp_params(folder, header, netlist, settle_ns=SETTLE_NS):
     settled_vout, settled_vd, end_vout, end_vd = hold_transfer(folder, header, netlist, settle_ns)
 
     loop = loop_figures(run(bench_deck("benches/opamp_loop.sp", header, netlist), "opamp_loop", folder))
-    slew = figures(run_shunted(bench_deck("benches/opamp_slew.sp", header, netlist), "opamp_slew", folder),
+    slew = figures(run(bench_deck("benches/opamp_slew.sp", header, netlist), "opamp_slew", folder),
                    SLEW_FIGURES, "opamp_slew")
     cc = miller_capacitance(folder, header, netlist)
     return OpampParams(settled_vout=settled_vout, settled_vd=settled_vd, end_vout=end_vout, end_vd=end_vd,

@@ -250,27 +250,32 @@ def test_mim_capacitance_at_tt(tmp_path):
     assert capacitance[10e-6, 10e-6] == pytest.approx(1.5e-15 * 100, rel=0.1)
 
 
-# TRANSIENT RETRY
+# TRANSIENTS
 
-def test_a_stalled_transient_is_run_once_more_with_a_shunt(monkeypatch, tmp_path):
-    decks = []
-
-    def stalls_first(text, name, folder):
-        decks.append(text)
-        if len(decks) == 1:
-            raise SimulationError("stalled")
-        return "done"
-
-    monkeypatch.setattr(opamp_params, "run", stalls_first)
-    assert opamp_params.run_shunted("* deck\n.control\ntran 1n 10n\n.endc\n", "hold", tmp_path) == "done"
-    assert "option rshunt" not in decks[0]
-    assert decks[1] == "* deck\n.control\noption rshunt=1e12\ntran 1n 10n\n.endc\n"
+SMALL_SIGNAL = ("Lpath", "Vset", "Rdamp", "Vfirst", "Cfirst", "Iinject", "Vkt")
 
 
-def test_a_transient_that_stalls_twice_fails(monkeypatch, tmp_path):
+def test_transients_carry_no_small_signal_elements():
+    hold = opamp_params.hold_circuit()
+    slew = bench_deck("benches/opamp_slew.sp", Path("/run/header.spice"), Path("/run/cells.spice"))
+    for text in (hold, slew):
+        names = {line.split()[0] for line in text.splitlines() if line.strip() and line[0].isalpha()}
+        assert not names & set(SMALL_SIGNAL)
+        assert "opamp_small_signal" not in text
+        assert "lpath" not in text.lower()
+    assert ".include benches/opamp_small_signal.spice" in (ROOT / "benches" / "opamp_loop.sp").read_text()
+    probes = (ROOT / "benches" / "opamp_small_signal.spice").read_text()
+    assert all(f"\n{name} " in probes for name in SMALL_SIGNAL)
+
+
+def test_a_stalled_hold_transient_fails(monkeypatch, tmp_path):
+    calls = []
+
     def stalls(text, name, folder):
+        calls.append(name)
         raise SimulationError("stalled")
 
     monkeypatch.setattr(opamp_params, "run", stalls)
     with pytest.raises(SimulationError):
-        opamp_params.run_shunted("* deck\n.control\ntran 1n 10n\n.endc\n", "hold", tmp_path)
+        opamp_params.hold_transfer(tmp_path, Path("/run/header.spice"), Path("/run/cells.spice"))
+    assert calls == ["opamp_hold"]
