@@ -155,7 +155,7 @@ These targets run outside CI:
 
 `make crossings` runs outside CI. It runs every row's bench (tone, tone35, step, loop, noise and clockgen of signoff/ciesh.toml, opamp_loop and opamp_slew of signoff/opamp.toml, bias on the schematics and branch_feedthrough) over the grid that the specification's ranges allow: process ss, ff, sf and fs, supply 1.0 and 1.32 V, temperature -40 and 125 C, and passives low (bcs) and high (wcs), 32 points named like ss_1v0_m40_wcs. It generates a configuration with those corners under build/crossings/, stops before any run if a listed bench does not exist, and writes doc/crossings.md with every figure, every failed run and the rows that signoff judged, with each miss placed at its crossings at the top. It exits non-zero when any run failed. The pairs of configuration and bench are listed in CROSSING_BENCHES of the Makefile, and CROSSING_JOBS sets the number of runs at once.
 
-The last run (commit bd6913f, the extracted core before the via arrays) took 239 CPU minutes and 133 minutes of wall time with 2 jobs, of which about 15 minutes were pauses for other short runs. pm_reset misses at four crossings, all hot with low passives (52.0 to 53.5 deg in the S/H's loop bench, 53.1 to 54.9 deg in opamp_loop, against 55), settling at eight, all hot, from 0.105 % (ss, 1.0 V, 125 C with low passives) to 0.94 % (ff, 1.0 V, 125 C with high passives, and 0.52 % at sf there), and thd_high_common_mode at ff, 1.0 V, 125 C with high passives (-59.84 dBc against -60). opamp_slew stopped with 'timestep too small' at 11 of the 16 cold crossings, so the slew is not known there. That run's noise column comes from the noise command before the leakage window; with the window the worst crossing is ss, 1.0 V, 125 C with low passives at 198.27 uVrms (noise bench alone over the grid on the same core). These cases are not mended yet and stand in signoff/pending.
+The last run (commit bd6913f, the extracted core before the via arrays) took 239 CPU minutes and 133 minutes of wall time with 2 jobs, of which about 15 minutes were pauses for other short runs. pm_reset misses at four crossings, all hot with low passives (52.0 to 53.5 deg in the S/H's loop bench, 53.1 to 54.9 deg in opamp_loop, against 55), settling at eight, all hot, from 0.105 % (ss, 1.0 V, 125 C with low passives) to 0.94 % (ff, 1.0 V, 125 C with high passives, and 0.52 % at sf there), and thd_high_common_mode at ff, 1.0 V, 125 C with high passives (-59.84 dBc against -60). opamp_slew stopped with 'timestep too small' at 11 of the 16 cold crossings. Since its deck left out opamp_loop's small-signal elements it runs at all 32 (benches/crossings.py with opamp_slew alone at commit 743e49b, the extracted op-amp with the via arrays), and the slowest edges are 41.2 V/us rising at ss, 1.0 V, 125 C with low passives and 76.2 V/us falling there with high passives. That run's noise column comes from the noise command before the leakage window; with the window the worst crossing is ss, 1.0 V, 125 C with low passives at 198.27 uVrms (noise bench alone over the grid on the same core). These cases are not mended yet and stand in signoff/pending.
 
 signoff/ciesh.limits.toml, signoff/branch.limits.toml and signoff/opamp.limits.toml are equal copies of the locked limits. signoff/pending lists every figure not met yet and every part of the specification not built yet, each with its reason.
 

@@ -237,6 +237,12 @@ The first model took its settling term from a single pole at 1/(2 pi beta fu) wi
 
 The model's hold transient of the op-amp with half a branch stalled at the phase edge at ss_cold and ff_hot with the 1 MH DC path of the op-amp bench and the default gmin. With 1 kH and gmin at 1e-15 S it ran there but stalled at its first step at ff_cold, where it needs a DC path on every node. The deck now runs with 1 kH and 1e-15 S, and a run that stalls is repeated once with 1 Tohm from every node to ground (model/opamp_params.py). opamp_slew.sp needs the same repeat at ff_cold.
 
+### Op-amp transients that stalled after the via arrays
+
+After the via arrays changed the extraction, the model's hold transient stopped at tt in both of its attempts ('timestep too small', trouble with node phi1), so the model bench gave no model_agreement. Without the retry, 2 of its 10 input levels (0.28 and 0.48 V) stalled at the phase edges at 40.4 and 41.4 ns, with the trouble at the branch currents of Vfirst and Vset, and opamp_slew stalled at ff_cold 3 fs into its first step. Which runs stalled changed with any small edit of the deck: removing only the zero-volt first-stage probe, only Vset, or setting the 1 kH path to 1 H or 1 MH each mended one case, while more Newton iterations (itl4 = 100), trapezoidal integration and the default gmin did not. A looser abstol did, in a trial run that was not kept, so the step failed on the convergence of branch currents. The cause was two elements that only opamp_loop's operating points and small-signal runs need: the kilohenry DC path from out to g through Vset, and the zero-volt probe on the first stage's output. The currents of these zero-volt sources follow from nodes with several picofarads (g, and first with Cc), and each Newton iteration must pin them to abstol. They now sit in a file of their own that only opamp_loop includes, with the second injection source and the kT reference, which serve opamp_loop alone, so opamp_slew and the hold transient simulate the op-amp and its half branch alone. The 1 kH and 1e-15 S settings and the retry with 1 Tohm on every node were removed, and a stalled transient fails the bench.
+
+The model bench then ran at all five corners (`signoff sim signoff/ciesh.toml model`, extracted core), and opamp_slew at all 32 crossings (`python3 benches/crossings.py -j 1 signoff/opamp.toml:opamp_slew` into build/). The figures moved by little. At ff_hot, where both decks run, the model's THD is -95.75 dBc against -95.82 dBc with the old deck, and thd_error_db is 13.08 against 13.14 dB. The held output at the read instant is 0.12 mV lower at every level. At the end of the 250 ns hold it is 0.69 to 0.73 mV lower, because the old path carried the reset phase's leakage current into g through the whole hold. The slew rates moved by under 0.05 % at ss_cold, ss_hot and ff_hot.
+
 ### THD at ff_hot
 
 The model gives -94.4 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin.
