@@ -337,4 +337,4 @@ The reworked second stage has not replaced the landed op-amp, because the bindin
 | reworked (attempt 3, 580 uA tails), schematic | 135.75 | 147.41 | 200.39 |
 | reworked (attempt 3), extracted | 140.68 | 149.81 | 205.51 |
 
-The hold share rises with the pull-up's width. Back at 96u (replica 48u) the schematic gives 197.03 uVrms, but settling goes to 0.139 % at ss_hot and 0.136 % at ff_hot. With 5.25 pF on the output instead of 3.5 pF it gives 196.15 uVrms and settling of 0.207 % and 0.251 %. The mirror's width and length, the loop resistor and the nulling resistor moved the total by less than 2 uVrms. The extraction adds about 5 uVrms over the schematic, mostly in the reset share, and its cause is not found yet. The settling, memory and sag rows therefore stay open on the landed core. On the reworked stage memory was met at every corner in attempt 1 (0.018 to 0.328 mV) and at ff_hot in attempt 3 (0.068 mV), settling misses at ff_hot by about a tenth after three attempts, and sag missed by three to four times at ss_cold and ff_hot in attempt 1 and at ff_hot by 1.4 to 2.9 mV in every change of attempt 2 (all schematic).
+The hold share rises with the pull-up's width. Back at 96u (replica 48u) the schematic gives 197.03 uVrms, but settling goes to 0.139 % at ss_hot and 0.136 % at ff_hot. With 5.25 pF on the output instead of 3.5 pF it gives 196.15 uVrms and settling of 0.207 % and 0.251 %. The mirror's width and length, the loop resistor and the nulling resistor moved the total by less than 2 uVrms. The extraction adds about 5 uVrms over the schematics for both op-amps (the landed one gives 189.18 uVrms on the schematics). The branch's extraction adds about 9 uVrms on its own (209.82 uVrms with the reworked op-amp's schematic and the extracted branch), and the op-amp's takes about 4 off. On the schematics the reworked op-amp is 11.2 uVrms above the landed one, so the rework itself has to give that back. The settling, memory and sag rows therefore stay open on the landed core. On the reworked stage memory was met at every corner in attempt 1 (0.018 to 0.328 mV) and at ff_hot in attempt 3 (0.068 mV), settling misses at ff_hot by about a tenth after three attempts, and sag missed by three to four times at ss_cold and ff_hot in attempt 1 and at ff_hot by 1.4 to 2.9 mV in every change of attempt 2 (all schematic).
