@@ -300,7 +300,7 @@ The hold's residual at ss_hot and ff_hot was in-hold settling. The first stage f
 | settle_error_pct (%) | 0.0257 | 0.0290 | 0.0144 | 0.0123 | 0.0987 |
 | memory_mv (mV) | 0.036 | 0.328 | 0.105 | 0.018 | 0.048 |
 
-pm_reset was 72.1 to 87.8 deg and pm_hold at least 86.0 deg, and noise 199.95 uVrms at ff_hot (noise command before its leakage window). Power at tt was 2.001 mW, a miss. sag_error_mv was 2.94 at ss_cold and 2.47 at ff_hot.
+pm_reset was 72.1 to 87.8 deg and pm_hold at least 86.0 deg, and noise 199.95 uVrms at ff_hot (noise command with its leakage window). Power at tt was 2.001 mW, a miss. sag_error_mv was 2.94 at ss_cold and 2.47 at ff_hot.
 
 ### Attempt 2: refresh window timing and coupling capacitance
 
