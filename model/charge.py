@@ -6,7 +6,7 @@ from measure.spectrum import tone_figures
 # as in the tone bench: clk falls at START + (WARMUP + n + 1) PERIOD - PERIOD/2 to begin hold n
 PERIOD = 100e-9
 START = 50e-9
-WARMUP = 4
+WARMUP = 60
 CYCLES = 15
 COUNT = 32
 AMPLITUDE = 0.2
