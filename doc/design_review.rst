@@ -408,3 +408,8 @@ reviewed by hand, with single-device operating points at the landed sizes and sh
        ``signoff/clockgen.limits.toml``, ``signoff/ciesh_drawn.limits.toml``). The drawn bias,
        clock generator and top level, their three configurations and the top-level fault are
        not built yet, and the three configurations are open in ``signoff/pending``.
+   * - tt tone read after 4 cycles: the stored pull-up bias still settles, and the model misses
+       the settled THD by 3.5 dB.
+     - minor
+     - Record after 60 cycles. The model carries the stored bias from cycle runs.
+     - model_agreement at tt, ``tests/test_charge.py``.

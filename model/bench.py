@@ -4,26 +4,36 @@ The parameters come from block runs at the same corner (model.opamp_params, mode
 and the transistor figures from the model's own runs of the whole S/H tone and of the branch
 alone, so no other bench's result is read.
 
+The op-amp's hold transfer is taken at the pull-up bias that each hold starts with. Each reset
+restores only part of the bias stored on the class-AB coupling capacitors, so the tone's holds
+start about 9 mV below the reset operating point at tt once the bias has settled, and the model
+runs every hold of the tone bench from its first clk fall to carry it.
+
 What sets the THD at each corner, with branch and opamp extracted (model bench under make records):
 
-* tt: the op-amp's finite gain over the output swing, as a hold sees it, with the pull-up gate
-  AC-coupled and holding its reset charge (class AB). The gain term alone gives -94.0 dBc with
-  HD3 in phase opposition to the cube of the fundamental, and the transistor tone has -93.0 dBc
-  THD with HD3 at -94.8 dBc, 202 degrees from the cube. Halving the tone's amplitude in a one-off
-  run lowered the transistor HD3 by 9.6 dB, near the 12 dB of a cubic. The settling residual
-  (-121 dBc), tracking (-123 dBc) and S1 (-217 dBc) terms lie far below. The same gain curve taken
-  from the AC gain at the DC operating point, where the pull-up sits on its bias resistor (class
-  A), would give -90.2 dBc.
-* ss_cold and ff_cold: the finite gain again, -89.8 and -96.8 dBc against -89.2 and -95.0 dBc.
-* ss_hot: the finite gain (-82.3 dBc) and the op-amp's residual at the read instant (-84.2 dBc)
-  add in phase to -77.5 dBc, against -78.2 dBc. The output reaches 0.77 V there, where the
-  gain falls.
-* ff_hot: none of the model's terms. The model gives -94.4 dBc (the gain term at -89.9 dBc,
-  partly cancelled by the residual), the transistors -82.5 dBc. The charge that leaks into the
-  virtual grounds through the off reset switches during each hold is one share: integrated over
-  each hold of the ff_hot tone in a one-off run, through the island cuts of the noise command, it
-  has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc. The model carries no
-  leakage term, and the rest of the difference is not identified.
+* tt: the op-amp's finite gain over the output swing at the stored bias (-93.7 dBc), with HD3 in
+  phase opposition to the cube of the fundamental, against -90.9 dBc on the transistors, whose
+  HD3 lies 186 degrees from the cube. The settling residual (-115 dBc), tracking (-123 dBc) and S1
+  (-226 dBc) terms lie far below. With the pull-up bias of a fresh reset in every hold, the model
+  gives -94.5 dBc. The rest of the difference is the bias's change from hold to hold, which
+  swings by 4.7 mV at the tone on the transistors and by 0.6 mV in the model. With the
+  transistors' own sequence of the stored bias (the tone at tt read after 120 cycles, gate_load
+  at the end of every reset), the model's hold transfer gives -91.2 dBc against -91.4 dBc in a
+  one-off run. The model's bias comes from cycles at DC input levels. An input ramp during the
+  reset also moves it, by 0.7 mV per V/us in a one-off block run, but a term in the mean slope
+  of each reset swung the model's bias by 2.7 mV, 43 degrees late, and gave -93.5 dBc, so the
+  model leaves it out.
+* ss_cold: the finite gain again, -89.4 dBc, -88.2 dBc with all terms, against -87.3 dBc.
+  ff_cold: -96.8 dBc, -97.2 dBc with all terms, against -93.4 dBc.
+* ss_hot: the finite gain (-80.9 dBc) and the op-amp's residual at the read instant (-80.6 dBc)
+  add in phase to -75.2 dBc, against -75.4 dBc. The output reaches 0.77 V there, where the
+  gain falls, and the stored bias is largest (16 mV at the middle of the swing).
+* ff_hot: none of the model's terms. The model gives -88.6 dBc (the gain term at -89.3 dBc), the
+  transistors -80.5 dBc. The charge that leaks into the virtual grounds through the off reset
+  switches during each hold is one share: integrated over each hold of the ff_hot tone in a
+  one-off run of the tone read after 4 cycles, through the island cuts of the noise command, it
+  had an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc of that run. The model
+  carries no leakage term, and the rest of the difference is not identified.
 """
 
 import json
@@ -99,9 +109,13 @@ def settling_pct(branch, opamp, clock):
 
 
 def settling_opamp_pct(branch, opamp):
-    """The same step from the op-amp's residual at the read instant, measured in its block run."""
+    """The same step from the op-amp's residual at the read instant, measured in its block run.
+
+    Each side starts with the pull-up bias that the run of the other sign left.
+    """
     beta = charge.feedback_factor(branch, opamp)
-    left = charge.residual(opamp)(VREF + STEP_INPUTS) / beta
+    held = VREF + STEP_INPUTS
+    left = charge.residual(opamp)(held, charge.settled_bias(opamp, held[::-1])) / beta
     return 100 * abs(left[0] - left[1]) / (2 * STEP_AMPLITUDE)
 
 
@@ -155,6 +169,11 @@ def transistor_figures(folder, header, netlist):
     return figures
 
 
+def tuples(value):
+    """JSON lists back as the tuples of the parameter classes, nested ones included."""
+    return tuple(tuples(item) for item in value) if isinstance(value, list) else value
+
+
 def load(path):
     """The parameters that a model run kept in its model.json."""
     from model.branch_params import BranchParams
@@ -163,9 +182,8 @@ def load(path):
         parameters = json.loads(Path(path).read_text())["parameters"]
         opamp = dict(parameters["opamp"])
         opamp["dc_gain_db"] = {float(level): gain for level, gain in opamp["dc_gain_db"].items()}
-        branch = {name: tuple(value) if isinstance(value, list) else value
-                  for name, value in parameters["branch"].items()}
-        opamp = {name: tuple(value) if isinstance(value, list) else value for name, value in opamp.items()}
+        branch = {name: tuples(value) for name, value in parameters["branch"].items()}
+        opamp = {name: tuples(value) for name, value in opamp.items()}
         return (BranchParams(**branch), OpampParams(**opamp), ClockParams(**parameters["clock"]),
                 float(parameters["temp_c"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -180,7 +198,7 @@ def main():
         if not np.isfinite(temp_c):
             raise SimulationError("SIGNOFF_TEMP is not set")
         clock = clock_params(folder, header, netlist)
-        opamp = opamp_params(folder, header, netlist, clock.settle_ns)
+        opamp = opamp_params(folder, header, netlist, clock)
         branch = branch_params(folder, header, netlist)
         figures = model_figures(branch, opamp, clock, temp_c)
         figures.update(transistor_figures(folder, header, netlist))

@@ -3,7 +3,7 @@ import numpy as np
 from measure.spectrum import tone_figures
 
 # TONE BENCH
-# as in the tone bench: clk falls at START + (WARMUP + n + 1) PERIOD - PERIOD/2 to begin hold n
+# as in the tone bench: clk first falls at START - PERIOD/2, and the record starts after WARMUP + 1 holds
 PERIOD = 100e-9
 START = 50e-9
 WARMUP = 60
@@ -91,16 +91,35 @@ def feedback_factor(branch, opamp):
     return branch.cf_pf / (branch.c1_pf + branch.c2_pf + branch.cf_pf + opamp.input_cap_pf)
 
 
+def across_shifts(shifts, curves):
+    """f(vout, shift) through curves measured at each pull-up bias shift, polynomial in the shift."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size < 2 or shifts.size != len(curves) or np.any(np.diff(shifts) <= 0):
+        raise ValueError(f"bias shifts {shifts} do not rise or do not match {len(curves)} curves")
+
+    def value(vout, shift):
+        vout, shift = np.broadcast_arrays(np.asarray(vout, dtype=float), np.asarray(shift, dtype=float))
+        total = np.zeros(vout.shape)
+        for index, curve in enumerate(curves):
+            weight = np.ones(vout.shape)
+            for other in np.delete(np.arange(shifts.size), index):
+                weight = weight * (shift - shifts[other]) / (shifts[index] - shifts[other])
+            total = total + weight * curve(vout)
+        return total
+    return value
+
+
 def input_error(opamp, order=3):
-    """vd(vout), the op-amp input that a settled hold needs at each output level."""
-    return fit(opamp.settled_vout, opamp.settled_vd, order)
+    """vd(vout, shift), the op-amp input that a settled hold needs at each output level and pull-up bias."""
+    curves = [fit(vout, vd, order) for vout, vd in zip(opamp.settled_vout, opamp.settled_vd)]
+    return across_shifts(opamp.bias_shifts, curves)
 
 
 def residual(opamp, order=3):
-    """What the op-amp's input still lacks at the read instant against a settled hold, over vout."""
+    """What the op-amp's input still lacks at the read instant against a settled hold, over vout and bias."""
     settled = input_error(opamp, order)
-    end = fit(opamp.end_vout, opamp.end_vd, order)
-    return lambda vout: end(vout) - settled(vout)
+    end = across_shifts(opamp.bias_shifts, [fit(vout, vd, order) for vout, vd in zip(opamp.end_vout, opamp.end_vd)])
+    return lambda vout, shift: end(vout, shift) - settled(vout, shift)
 
 
 def with_gain(ideal, vd, beta):
@@ -109,6 +128,20 @@ def with_gain(ideal, vd, beta):
     for _ in range(30):
         out = ideal - vd(out) / beta
     return out
+
+
+# STORED PULL-UP BIAS
+# Each reset restores only part of the pull-up gate's level, so a hold leaves a shift that the
+# next hold starts with: v[n+1] = a v[n] + b(out[n]), from v = 0 at the reset operating point.
+
+def pump(opamp, order=2):
+    """b(vout), the pull-up bias shift that one hold at vout leaves at the end of the next reset."""
+    return fit(opamp.pump_vout, opamp.pump_bias, order)
+
+
+def settled_bias(opamp, vout):
+    """The bias shift that a run of equal held outputs settles to, b / (1 - a)."""
+    return pump(opamp)(vout) / (1 - opamp.refresh)
 
 
 # SETTLING
@@ -165,13 +198,19 @@ def tone(time, sign=1, cycles=CYCLES, count=COUNT, amplitude=AMPLITUDE):
     return COMMON_MODE + sign * amplitude * np.sin(2 * np.pi * frequency * time)
 
 
-def held(branch, opamp, clock, source_p, source_n, count, terms=(), vref=VREF):
-    """Held differential outputs of `count` holds with inputs source_p(t) and source_n(t)."""
+def held(branch, opamp, clock, source_p, source_n, count, terms=(), vref=VREF, static=False):
+    """Held differential outputs of the last `count` holds with inputs source_p(t) and source_n(t).
+
+    Every hold from the first clk fall runs, so that the pull-up bias carries from one to the
+    next. With `static`, each hold is instead one of a long run at its own level and starts with
+    the bias that such a run settles to.
+    """
     unknown = set(terms) - set(TERMS)
     if unknown:
         raise ValueError(f"unknown terms: {', '.join(sorted(unknown))}")
 
-    holds = START + (WARMUP + np.arange(count) + 1) * PERIOD - PERIOD / 2
+    total = count if static else WARMUP + 1 + count
+    holds = START - PERIOD / 2 + np.arange(total) * PERIOD
     sampling = holds + clock.sample_delay_ns * 1e-9
     reading = holds + PERIOD / 2 - READ_BEFORE
     c1, c2, cf = branch.c1_pf, branch.c2_pf, branch.cf_pf
@@ -192,22 +231,32 @@ def held(branch, opamp, clock, source_p, source_n, count, terms=(), vref=VREF):
     else:
         sampled_p, sampled_n = source_p(sampling), source_n(sampling)
 
-    outp, outn = held_sides(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref)
+    ideal = np.array(held_sides(sampled_p, sampled_n, transfer_p, transfer_n, c1, c2, cf, k_p, k_n, vref))
 
     # The op-amp's input at the read instant is its settled input plus what it still lacks there,
-    # both measured over the output swing in hold.
+    # both measured over the output swing in hold at the bias shift that the hold starts with.
     beta = feedback_factor(branch, opamp)
     parts = []
     if "gain" in terms:
         parts.append(input_error(opamp))
     if "settling" in terms:
         parts.append(residual(opamp))
-    if parts:
-        def vd(vout):
-            return sum(part(vout) for part in parts)
-        outp, outn = with_gain(outp, vd, beta), with_gain(outn, vd, beta)
+    if not parts:
+        return (ideal[0] - ideal[1])[-count:]
 
-    return outp - outn
+    def vd(vout, shift):
+        return sum(part(vout, shift) for part in parts)
+
+    if static:
+        out = with_gain(ideal, lambda vout: vd(vout, settled_bias(opamp, vout)), beta)
+    else:
+        b = pump(opamp)
+        shift = np.zeros(2)
+        out = np.empty_like(ideal)
+        for index in range(total):
+            out[:, index] = with_gain(ideal[:, index], lambda vout: vd(vout, shift), beta)
+            shift = opamp.refresh * shift + b(out[:, index])
+    return (out[0] - out[1])[-count:]
 
 
 def held_samples(branch, opamp, clock, terms=(), vref=VREF, cycles=CYCLES, count=COUNT, amplitude=AMPLITUDE):
@@ -222,7 +271,7 @@ def held_samples(branch, opamp, clock, terms=(), vref=VREF, cycles=CYCLES, count
 
 
 def held_levels(branch, opamp, clock, differential, terms=TERMS, vref=VREF):
-    """Held differential outputs for static differential inputs around the common mode."""
+    """Held differential outputs for static differential inputs around the common mode, each held long."""
     differential = np.asarray(differential, dtype=float)
 
     def source_p(time):
@@ -231,7 +280,7 @@ def held_levels(branch, opamp, clock, differential, terms=TERMS, vref=VREF):
     def source_n(time):
         return COMMON_MODE - differential / 2 + 0 * time
 
-    return held(branch, opamp, clock, source_p, source_n, differential.size, terms, vref)
+    return held(branch, opamp, clock, source_p, source_n, differential.size, terms, vref, static=True)
 
 
 def term_figures(branch, opamp, clock, vref=VREF):

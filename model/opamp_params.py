@@ -15,13 +15,17 @@ from model.capacitors import mim_capacitance, subcircuit_capacitors
 from model.spice import ROOT, SimulationError, bench_deck, environment, figures, prepare, report, run
 
 INPUT_LEVELS = (0.08, 0.13, 0.18, 0.23, 0.28, 0.33, 0.38, 0.43, 0.48, 0.53)
+PUMP_LEVELS = INPUT_LEVELS[::2]
 HOLD_NS = 250.0
 SETTLE_NS = 46.3  # settle_ns of the clock generator at tt, for a call without it
 SWITCH_LEVEL = 0.25
 READ_MARGIN_NS = 0.5
 STEP_NS = 0.2
 EDGE_NS = 0.4
+BIAS_STEP = 0.01  # V, the shift whose share one cycle keeps gives the refresh
+BIAS_MARGIN = 0.002  # V, beyond the stored bias range in the hold runs
 HOLD_SIGNALS = ("out", "g", "inp", "phi2d")
+PUMP_SIGNALS = ("out", "gate", "reference")
 GAIN_LEVELS = {0.28: "dc_gain_028_db", 0.48: "dc_gain_048_db", 0.68: "dc_gain_068_db"}
 LOOP_FIGURES = ("unity_gain_mhz", "reset_crossover_mhz", "input_cap_pf", "noise_density_nv", "gm1_ms",
                 "noise_factor")
@@ -31,10 +35,14 @@ GAP_FIGURES = ("gap_phi1_phi2_ns", "gap_phi1_phi2d_ns", "gap_phi2d_phi1_ns")
 
 @dataclass(frozen=True)
 class OpampParams:
-    settled_vout: tuple
+    bias_shifts: tuple  # V, pull-up gate above its reset operating point as each hold run starts
+    settled_vout: tuple  # one tuple of levels for each bias shift
     settled_vd: tuple
     end_vout: tuple
     end_vd: tuple
+    refresh: float  # share of a pull-up bias shift that one cycle keeps
+    pump_vout: tuple  # held output of one cycle from the reset operating point
+    pump_bias: tuple  # pull-up bias shift at the end of the next reset
     dc_gain_db: dict
     unity_gain_mhz: float
     reset_crossover_mhz: float
@@ -52,17 +60,64 @@ class ClockParams:
     sample_delay_ns: float
     transfer_delay_ns: float
     settle_ns: float
+    period_ns: float
+    edges_ns: dict  # every phase edge of a cycle at half supply, against phi1 falling
     gaps_ns: dict
+
+
+# PHASES AND BIAS
+
+def bench_edges(text, phase):
+    """The edges of one phase source of the bench as (start in s, level), one for each change of its PWL."""
+    found = re.search(rf"^V{phase}_edges \S+ \S+ pwl\(([^)]*)\)", text, re.MULTILINE | re.IGNORECASE)
+    if found is None:
+        raise SimulationError(f"benches/opamp_alone.spice: no edge source of {phase}")
+    words = found.group(1).split()
+    points = list(zip(words[::2], words[1::2]))
+    edges = [(number(start), level) for (start, before), (_, level) in zip(points, points[1:]) if level != before]
+    if len(words) % 2 or not edges:
+        raise SimulationError(f"benches/opamp_alone.spice: {phase} has no edge")
+    return edges
+
+
+def with_edges(text, phases):
+    """The bench with each phase source rebuilt from (start in s, level) edges, each EDGE_NS long."""
+    for phase, edges in phases.items():
+        points, level = ["0", "0"], "0"
+        for start, new in edges:
+            points += [f"{start * 1e9:.4g}n", level, f"{start * 1e9 + EDGE_NS:.4g}n", new]
+            level = new
+        pattern = rf"^(V{phase}_edges \S+ \S+ pwl\()[^)]*\)"
+        text, count = re.subn(pattern, lambda found: found.group(1) + " ".join(points) + ")", text,
+                              flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise SimulationError(f"benches/opamp_alone.spice: no edge source of {phase}")
+    return text
+
+
+def with_bias_shift(text, shift, release):
+    """The op-amp's vbp_load pin `shift` above the bench's reference until `release` (s), then on it."""
+    text, count = re.subn(r"^(Xdut .*?)\bvbp_load\b", r"\1vbp_shifted", text, count=1,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise SimulationError("benches/opamp_alone.spice: no vbp_load pin on Xdut")
+    edge = f"{release * 1e9:.4g}n {shift:.6g} {release * 1e9 + EDGE_NS:.4g}n 0"
+    return text + f"Vbias_shift vbp_shifted vbp_load pwl(0 {shift:.6g} {edge})\n"
+
+
+def release_time(text):
+    """End of the first fall of phi1, when the pull-up's refresh switch has opened."""
+    return bench_edges(text, "phi1")[0][0] + EDGE_NS * 1e-9
 
 
 # HOLD TRANSFER
 
-HOLD_DECK = """* Ciesh op-amp hold transfer over the output swing
+HOLD_DECK = """* Ciesh op-amp {title}
 .include {header}
 .include {netlist}
 {circuit}
 .control
-save out g inp phi2d
+save {saved}
 {runs}
 .endc
 .end
@@ -70,8 +125,12 @@ save out g inp phi2d
 
 HOLD_RUN = """alter vinput dc = {level}
 tran {step}n {stop}n 0 {step}n
-wrdata hold_{index}.trace v(out) v(g) v(inp) v(phi2d)
+wrdata {trace} {vectors}
 """
+
+
+def bench_text():
+    return (ROOT / "benches" / "opamp_alone.spice").read_text()
 
 
 def hold_circuit():
@@ -83,19 +142,34 @@ def hold_circuit():
     phase edge at tt on the extraction whatever its gmin. The circuit has none of opamp_loop's
     small-signal elements, which made the transient stall at random corners and levels.
     """
-    text = (ROOT / "benches" / "opamp_alone.spice").read_text()
-    for phase in ("phi1", "phi2", "phi2d"):
-        pattern = rf"^(V{phase}_edges \S+ \S+ pwl\()([^)]*)\)"
-        found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
-        if found is None:
-            raise SimulationError(f"benches/opamp_alone.spice: no edge source of {phase}")
-        points = found.group(2).split()
-        if len(points) < 6:
-            raise SimulationError(f"benches/opamp_alone.spice: {phase} has no edge")
-        start = number(points[2])
-        points[4] = f"{(start * 1e9 + EDGE_NS):.4g}n"
-        text = text[:found.start()] + found.group(1) + " ".join(points[:6]) + ")" + text[found.end():]
-    return text
+    text = bench_text()
+    return with_edges(text, {phase: bench_edges(text, phase)[:1] for phase in ("phi1", "phi2", "phi2d")})
+
+
+def pump_circuit(clock):
+    """The bench's reset, then a hold and a reset with the clock generator's phase edges.
+
+    Each edge is EDGE_NS long and crosses half supply where the clock generator's does, counted
+    from the bench's first phi1 fall. Returns the circuit, the start of phi1's next fall, where
+    the reset ends, and the start of phi2d's fall, where the hold ends.
+    """
+    text = bench_text()
+    start = bench_edges(text, "phi1")[0][0]
+    fall = start + EDGE_NS * 0.5e-9
+
+    def edge(name):
+        return fall + clock.edges_ns[name] * 1e-9 - EDGE_NS * 0.5e-9
+
+    # the edge sources add to the phases' DC levels, phi1 high and the others low
+    next_fall = fall + (clock.period_ns - EDGE_NS / 2) * 1e-9
+    phases = {
+        "phi1": [(start, "{-vdd}"), (edge("phi1_rise_ns"), "0"), (next_fall, "{-vdd}")],
+        "phi2": [(edge("phi2_rise_ns"), "{vdd}"), (edge("phi2_fall_ns"), "0")],
+        "phi2d": [(edge("phi2d_rise_ns"), "{vdd}"), (edge("phi2d_fall_ns"), "0")],
+    }
+    if any(later[0] <= earlier[0] for edges in phases.values() for earlier, later in zip(edges, edges[1:])):
+        raise SimulationError(f"the clock generator's phase edges are out of order: {clock.edges_ns}")
+    return with_edges(text, phases), phases["phi1"][2][0], phases["phi2d"][1][0]
 
 
 def hold_readings(time, traces, settle_ns, hold_ns=HOLD_NS):
@@ -126,12 +200,12 @@ def check_rising(values, what):
         raise SimulationError(f"{what} does not rise: {values}")
 
 
-def read_holds(folder, levels, settle_ns):
-    """The four hold tuples from the traces of hold_transfer's deck, one a level in rising order."""
+def read_holds(folder, levels, settle_ns, prefix="hold"):
+    """The four hold tuples from the traces of one hold deck, one a level in rising order."""
     rows = []
     for index, level in enumerate(levels):
         try:
-            time, traces = read_traces(Path(folder) / f"hold_{index}.trace", HOLD_SIGNALS)
+            time, traces = read_traces(Path(folder) / f"{prefix}_{index}.trace", HOLD_SIGNALS)
         except RecordError as error:
             raise SimulationError(f"hold at {level} V: {error}") from error
         rows.append(hold_readings(time, traces, settle_ns))
@@ -141,22 +215,94 @@ def read_holds(folder, levels, settle_ns):
     return settled_vout, settled_vd, end_vout, end_vd
 
 
-def hold_transfer(folder, header, netlist, settle_ns=SETTLE_NS, levels=INPUT_LEVELS):
-    """Held output and op-amp input of a hold at each DC input level, settled and at the read instant.
-
-    Over the 250 ns of the long hold the 1 Mohm bias of the class-AB pull-up leaks a few percent
-    of the charge that its gate kept from reset.
-    """
+def run_levels(folder, header, netlist, circuit, name, levels, stop_ns, saved, vectors):
+    """One deck that runs a transient at each input level and writes NAME_INDEX.trace for each."""
     folder = Path(folder)
-    levels = sorted(levels)
-    stop = 50.0 + HOLD_NS  # reset ends at 40 ns
     runs = []
     for index, level in enumerate(levels):
-        (folder / f"hold_{index}.trace").unlink(missing_ok=True)
-        runs.append(HOLD_RUN.format(level=level, step=STEP_NS, stop=stop, index=index))
-    deck = HOLD_DECK.format(header=header, netlist=netlist, circuit=hold_circuit(), runs="".join(runs))
-    run(deck, "opamp_hold", folder)
-    return read_holds(folder, levels, settle_ns)
+        trace = f"{name}_{index}.trace"
+        (folder / trace).unlink(missing_ok=True)
+        runs.append(HOLD_RUN.format(level=level, step=STEP_NS, stop=f"{stop_ns:.4g}", trace=trace, vectors=vectors))
+    deck = HOLD_DECK.format(title=name.replace("_", " "), header=header, netlist=netlist, circuit=circuit,
+                            saved=saved, runs="".join(runs))
+    run(deck, name, folder)
+
+
+def hold_transfer(folder, header, netlist, settle_ns=SETTLE_NS, levels=INPUT_LEVELS, shift=0.0, name="opamp_hold"):
+    """Held output and op-amp input of a hold at each DC input level, settled and at the read instant.
+
+    The hold starts with the pull-up gate `shift` above its reset operating point. Over the 250 ns
+    of the long hold the 1 Mohm bias of the class-AB pull-up leaks a few percent of the charge that
+    its gate kept from reset.
+    """
+    levels = sorted(levels)
+    circuit = hold_circuit()
+    if shift:
+        circuit = with_bias_shift(circuit, shift, release_time(bench_text()))
+    run_levels(folder, header, netlist, circuit, name, levels, 50.0 + HOLD_NS, "out g inp phi2d",
+               "v(out) v(g) v(inp) v(phi2d)")  # reset ends at 40 ns
+    return read_holds(folder, levels, settle_ns, name)
+
+
+# STORED PULL-UP BIAS
+
+def pump_readings(time, traces, end, held):
+    """Held output before phi2d falls, and the pull-up gate at the end of the next reset against its
+    level at the reset operating point (the bench's vbp_load at the start)."""
+    if end > time[-1] or held < time[0]:
+        raise SimulationError(f"the cycle run ends before {end * 1e9:.1f} ns")
+    vout = np.interp(held - READ_MARGIN_NS * 1e-9, time, traces["out"])
+    bias = np.interp(end, time, traces["gate"]) - traces["reference"][0]
+    return float(vout), float(bias)
+
+
+def read_pumps(folder, levels, name, end, held):
+    rows = []
+    for index, level in enumerate(levels):
+        try:
+            time, traces = read_traces(Path(folder) / f"{name}_{index}.trace", PUMP_SIGNALS)
+        except RecordError as error:
+            raise SimulationError(f"cycle at {level} V: {error}") from error
+        rows.append(pump_readings(time, traces, end, held))
+    vout, bias = (tuple(column) for column in zip(*rows))
+    check_rising(vout, "held output of the cycle runs")
+    if not all(math.isfinite(value) for value in bias):
+        raise SimulationError(f"pull-up bias after a cycle is not finite: {bias}")
+    return vout, bias
+
+
+def refresh_share(unshifted, shifted, step=BIAS_STEP):
+    """The share of a bias shift that one cycle keeps, from cycles that start at 0 and at -step."""
+    shares = [(plain - low) / step for plain, low in zip(unshifted, shifted)]
+    share = float(np.mean(shares))
+    if not all(0 < value < 1 for value in shares):
+        raise SimulationError(f"a cycle keeps {shares} of the pull-up bias shift, outside 0 to 1")
+    return share
+
+
+def bias_shifts(pump_bias, refresh, margin=BIAS_MARGIN):
+    """Three shifts over the bias that a constant held output settles to, and the reset operating point."""
+    settled = np.asarray(pump_bias) / (1 - refresh)
+    low, high = min(0.0, settled.min()) - margin, max(0.0, settled.max()) + margin
+    return (float(low), float((low + high) / 2), float(high))
+
+
+def pull_up_bias(folder, header, netlist, clock, levels=PUMP_LEVELS):
+    """Refresh share and the bias shift that one cycle leaves, from a reset, a hold and a reset.
+
+    Each cycle starts at the reset operating point or BIAS_STEP below it and holds a DC input level.
+    """
+    levels = sorted(levels)
+    circuit, end, held = pump_circuit(clock)
+    release = release_time(bench_text())
+    saved, vectors = "out xdut.gate_load vbp_load", "v(out) v(xdut.gate_load) v(vbp_load)"
+    stop = end * 1e9 + READ_MARGIN_NS
+    run_levels(folder, header, netlist, circuit, "opamp_cycle", levels, stop, saved, vectors)
+    vout, bias = read_pumps(folder, levels, "opamp_cycle", end, held)
+    run_levels(folder, header, netlist, with_bias_shift(circuit, -BIAS_STEP, release), "opamp_cycle_low",
+               levels, stop, saved, vectors)
+    _, low = read_pumps(folder, levels, "opamp_cycle_low", end, held)
+    return refresh_share(bias, low), vout, bias
 
 
 # MILLER CAPACITANCE
@@ -214,15 +360,20 @@ def loop_figures(printed):
     return loop
 
 
-def opamp_params(folder, header, netlist, settle_ns=SETTLE_NS):
+def opamp_params(folder, header, netlist, clock):
     folder = Path(folder)
-    settled_vout, settled_vd, end_vout, end_vd = hold_transfer(folder, header, netlist, settle_ns)
+    refresh, pump_vout, pump_bias = pull_up_bias(folder, header, netlist, clock)
+    shifts = bias_shifts(pump_bias, refresh)
+    holds = [hold_transfer(folder, header, netlist, clock.settle_ns, shift=shift, name=f"opamp_hold_{index}")
+             for index, shift in enumerate(shifts)]
+    settled_vout, settled_vd, end_vout, end_vd = (tuple(column) for column in zip(*holds))
 
     loop = loop_figures(run(bench_deck("benches/opamp_loop.sp", header, netlist), "opamp_loop", folder))
     slew = figures(run(bench_deck("benches/opamp_slew.sp", header, netlist), "opamp_slew", folder),
                    SLEW_FIGURES, "opamp_slew")
     cc = miller_capacitance(folder, header, netlist)
-    return OpampParams(settled_vout=settled_vout, settled_vd=settled_vd, end_vout=end_vout, end_vd=end_vd,
+    return OpampParams(bias_shifts=shifts, settled_vout=settled_vout, settled_vd=settled_vd, end_vout=end_vout,
+                       end_vd=end_vd, refresh=refresh, pump_vout=pump_vout, pump_bias=pump_bias,
                        **loop, **slew, cc_pf=cc * 1e12)
 
 
@@ -233,6 +384,19 @@ def clock_delays(time, traces, clock_level, switch_level, settle):
 
     The read instant is READ_MARGIN_NS before clk rises through clock_level.
     """
+    fall, rise = clock_cycle(time, traces, clock_level, settle)
+    phi1_fall = first_after(crossings(time, traces["phi1"], switch_level, False), fall, rise, "phi1 falling")
+    phi2d_rise = first_after(crossings(time, traces["phi2d"], switch_level, True), fall, rise, "phi2d rising")
+    read_instant = rise - READ_MARGIN_NS * 1e-9
+    return {
+        "sample_delay_ns": 1e9 * (phi1_fall - fall),
+        "transfer_delay_ns": 1e9 * (phi2d_rise - fall),
+        "settle_ns": 1e9 * (read_instant - phi2d_rise),
+    }
+
+
+def clock_cycle(time, traces, clock_level, settle):
+    """The first falling clk edge after settle and the rising one after it."""
     falls = crossings(time, traces["clk"], clock_level, False)
     rises = crossings(time, traces["clk"], clock_level, True)
     falls = falls[falls > settle]
@@ -242,16 +406,26 @@ def clock_delays(time, traces, clock_level, switch_level, settle):
     later = rises[rises > fall]
     if len(later) == 0:
         raise ValueError("the trace has no rising clock edge after the sampling edge")
-    rise = later[0]
+    return fall, later[0]
 
-    phi1_fall = first_after(crossings(time, traces["phi1"], switch_level, False), fall, rise, "phi1 falling")
-    phi2d_rise = first_after(crossings(time, traces["phi2d"], switch_level, True), fall, rise, "phi2d rising")
-    read_instant = rise - READ_MARGIN_NS * 1e-9
-    return {
-        "sample_delay_ns": 1e9 * (phi1_fall - fall),
-        "transfer_delay_ns": 1e9 * (phi2d_rise - fall),
-        "settle_ns": 1e9 * (read_instant - phi2d_rise),
-    }
+
+def phase_edges(time, traces, clock_level, settle):
+    """The clock period and every phase edge of that cycle at clock_level, in ns from phi1 falling."""
+    fall, rise = clock_cycle(time, traces, clock_level, settle)
+    rises = crossings(time, traces["clk"], clock_level, True)
+    if len(rises) < 2:
+        raise ValueError("the trace has fewer than two rising clock edges")
+    period = float(np.median(np.diff(rises)))
+
+    def at(name, rising, after):
+        return first_after(crossings(time, traces[name], clock_level, rising), after, after + period / 2,
+                           f"{name} {'rising' if rising else 'falling'}")
+
+    phi1_fall = at("phi1", False, fall)
+    edges = {"phi2_rise_ns": at("phi2", True, fall), "phi2d_rise_ns": at("phi2d", True, fall),
+             "phi2d_fall_ns": at("phi2d", False, rise), "phi2_fall_ns": at("phi2", False, rise),
+             "phi1_rise_ns": at("phi1", True, rise)}
+    return 1e9 * period, {name: 1e9 * (instant - phi1_fall) for name, instant in edges.items()}
 
 
 def clock_params(folder, header, netlist):
@@ -266,9 +440,10 @@ def clock_params(folder, header, netlist):
         settle = scalar(levels, "settle")
         gaps = clock_gaps(time, traces, clock_level, switch_level, settle)
         delays = clock_delays(time, traces, clock_level, switch_level, settle)
+        period, edges = phase_edges(time, traces, clock_level, settle)
     except (RecordError, ValueError) as error:
         raise SimulationError(f"clockgen: {error}") from error
-    return ClockParams(**delays, gaps_ns={name: gaps[name] for name in GAP_FIGURES})
+    return ClockParams(**delays, period_ns=period, edges_ns=edges, gaps_ns={name: gaps[name] for name in GAP_FIGURES})
 
 
 # COMMAND
@@ -278,7 +453,10 @@ def printed_params(opamp, clock):
     rows = []
     for params in (opamp, clock):
         for name, value in vars(params).items():
-            if isinstance(value, tuple):
+            if isinstance(value, tuple) and value and isinstance(value[0], tuple):
+                rows += [(f"{name}_{shift}_{index}", item) for shift, curve in enumerate(value)
+                         for index, item in enumerate(curve)]
+            elif isinstance(value, tuple):
                 rows += [(f"{name}_{index}", item) for index, item in enumerate(value)]
             elif name == "dc_gain_db":
                 rows += [(GAIN_LEVELS[level], item) for level, item in value.items()]
@@ -294,7 +472,7 @@ def main():
         folder, header, netlist = environment()
         prepare(folder, header)
         clock = clock_params(folder, header, netlist)
-        opamp = opamp_params(folder, header, netlist, clock.settle_ns)
+        opamp = opamp_params(folder, header, netlist, clock)
     except (SimulationError, OSError, ValueError) as error:
         print(f"opamp_params: {error}", file=sys.stderr)
         return 1

@@ -19,19 +19,29 @@ def branch(c1=3.0, c2=3.0, cf=3.0, ron=(25.0, 25.0, 25.0), cx=(0.2, 0.2, 0.2)):
                         c1_path_pf=(c1, 0.0), c2_path_pf=(c2, 0.0))
 
 
-def opamp(vd=lambda vout: 0 * vout, slew=60.0, unity_gain_mhz=74.3, lag=lambda vout: 0 * vout):
+SHIFTS = (-0.01, 0.0, 0.01)
+
+
+def opamp(vd=lambda vout: 0 * vout, slew=60.0, unity_gain_mhz=74.3, lag=lambda vout: 0 * vout,
+          bias=lambda vout, shift: 0 * vout, refresh=0.5, pump=lambda vout: 0 * vout):
+    """An op-amp whose hold input is vd(vout) + bias(vout, shift) and whose cycles leave pump(vout)."""
     OpampParams, _ = interfaces()
     levels = np.linspace(0.25, 0.75, 10)
-    return OpampParams(settled_vout=tuple(levels), settled_vd=tuple(vd(levels)), end_vout=tuple(levels),
-                       end_vd=tuple(vd(levels) + lag(levels)), dc_gain_db={0.28: 50.2, 0.48: 51.7, 0.68: 52.7},
-                       unity_gain_mhz=unity_gain_mhz, reset_crossover_mhz=200.0, input_cap_pf=0.446,
-                       noise_density_nv=4.4, gm1_ms=3.3, noise_factor=3.9, slew_rise_v_us=slew,
-                       slew_fall_v_us=slew, cc_pf=2.85)
+    settled = tuple(tuple(vd(levels) + bias(levels, shift)) for shift in SHIFTS)
+    end = tuple(tuple(np.add(curve, lag(levels))) for curve in settled)
+    return OpampParams(bias_shifts=SHIFTS, settled_vout=(tuple(levels),) * 3, settled_vd=settled,
+                       end_vout=(tuple(levels),) * 3, end_vd=end, refresh=refresh,
+                       pump_vout=tuple(levels[::2]), pump_bias=tuple(pump(levels[::2])),
+                       dc_gain_db={0.28: 50.2, 0.48: 51.7, 0.68: 52.7}, unity_gain_mhz=unity_gain_mhz,
+                       reset_crossover_mhz=200.0, input_cap_pf=0.446, noise_density_nv=4.4, gm1_ms=3.3,
+                       noise_factor=3.9, slew_rise_v_us=slew, slew_fall_v_us=slew, cc_pf=2.85)
 
 
 def clock():
     _, ClockParams = interfaces()
-    return ClockParams(sample_delay_ns=0.5, transfer_delay_ns=3.3, settle_ns=45.0,
+    edges = {"phi2_rise_ns": 1.6, "phi2d_rise_ns": 2.74, "phi2d_fall_ns": 49.92, "phi2_fall_ns": 50.02,
+             "phi1_rise_ns": 51.56}
+    return ClockParams(sample_delay_ns=0.5, transfer_delay_ns=3.3, settle_ns=45.0, period_ns=100.0, edges_ns=edges,
                        gaps_ns={"phi1_phi2": 1.7, "phi1_phi2d": 2.9, "phi2d_phi1": 1.6})
 
 
@@ -108,6 +118,71 @@ def test_hd3_phase_of_a_cube():
     phase = 2 * np.pi * charge.CYCLES / charge.COUNT * np.arange(charge.COUNT) + 0.7
     assert apart(charge.hd3_phase_deg(np.sin(phase) + 0.01 * np.sin(phase) ** 3, charge.CYCLES), 0) < 1e-6
     assert apart(charge.hd3_phase_deg(np.sin(phase) - 0.01 * np.sin(phase) ** 3, charge.CYCLES), 180) < 1e-6
+
+
+# STORED PULL-UP BIAS
+
+def test_curves_across_shifts_pass_through_each_measured_one():
+    curves = [np.polynomial.Polynomial([0.001 * index, 0.002]) for index in range(3)]
+    value = charge.across_shifts(SHIFTS, curves)
+    for shift, curve in zip(SHIFTS, curves):
+        assert value(0.4, shift) == pytest.approx(curve(0.4))
+    # linear in the shift between the curves
+    assert value(np.array([0.4, 0.6]), 0.005) == pytest.approx([0.0023, 0.0027])
+
+
+@pytest.mark.parametrize("shifts", [(0.0, -0.01, 0.01), (0.0, 0.0, 0.01), (0.0, 0.01)])
+def test_shifts_that_do_not_rise_or_match_fail(shifts):
+    curves = [np.polynomial.Polynomial([0.0, 1.0])] * 3
+    with pytest.raises(ValueError):
+        charge.across_shifts(shifts, curves)
+
+
+def tone_through(a, slope, gain):
+    """Tone gain in dB when each hold keeps a bias a v + slope (out - 0.48), which costs gain * v at the input."""
+    amplifier = opamp(bias=lambda vout, shift: gain * shift + 0 * vout, refresh=a,
+                      pump=lambda vout: slope * (vout - 0.48))
+    samples = charge.held_samples(branch(), amplifier, clock(), ("gain",))
+    return tone_gain_db(samples, charge.CYCLES, 2 * charge.AMPLITUDE), charge.feedback_factor(branch(), amplifier)
+
+
+@pytest.mark.parametrize("a, slope", [(0.5, -0.05), (0.25, -0.05), (0.5, 0.05)])
+def test_stored_bias_filters_the_held_outputs(a, slope):
+    # out = ideal - (gain/beta) v with v = slope z^-1 / (1 - a z^-1) out, at the tone's z
+    gain = 1.0
+    measured, beta = tone_through(a, slope, gain)
+    delay = np.exp(-2j * np.pi * charge.CYCLES / charge.COUNT)
+    expected = -20 * np.log10(abs(1 + gain / beta * slope * delay / (1 - a * delay)))
+    assert measured == pytest.approx(expected, abs=0.01)
+    assert abs(expected) > 0.8
+
+
+def test_a_bias_that_costs_no_input_leaves_the_tone():
+    measured, _ = tone_through(0.5, -0.05, 0.0)
+    assert measured == pytest.approx(0.0, abs=1e-6)
+
+
+def test_static_levels_hold_the_settled_bias():
+    # each level settles to v = slope (out - 0.48) / (1 - a), which scales the slope by 1 / (1 + K / (1 - a))
+    gain, slope, a = 0.2, -0.05, 0.5
+    amplifier = opamp(bias=lambda vout, shift: gain * shift + 0 * vout, refresh=a,
+                      pump=lambda vout: slope * (vout - 0.48))
+    beta = charge.feedback_factor(branch(), amplifier)
+    differential = np.array([-0.2, 0.2])
+    held = charge.held_levels(branch(), amplifier, clock(), differential, ("gain",))
+    plain = charge.held_levels(branch(), opamp(), clock(), differential, ("gain",))
+    assert np.diff(held)[0] / np.diff(plain)[0] == pytest.approx(1 / (1 + gain / beta * slope / (1 - a)), rel=1e-6)
+    assert charge.settled_bias(amplifier, 0.58) == pytest.approx(slope * 0.1 / (1 - a))
+
+
+def test_the_first_hold_starts_at_the_operating_point():
+    # a pump that is the same for every output only moves the common mode, and the record is
+    # taken after the warm-up either way
+    amplifier = opamp(bias=lambda vout, shift: 0.2 * shift + 0 * vout, pump=lambda vout: 0 * vout + 1e-3)
+    shifted = charge.held_samples(branch(), amplifier, clock(), ("gain",))
+    plain = charge.held_samples(branch(), opamp(), clock(), ("gain",))
+    assert shifted == pytest.approx(plain, abs=1e-12)
+    assert len(shifted) == charge.COUNT
 
 
 # SETTLING

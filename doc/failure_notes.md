@@ -245,7 +245,41 @@ The model bench then ran at all five corners (`signoff sim signoff/ciesh.toml mo
 
 ### THD at ff_hot
 
-The model gives -94.4 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin.
+The model gives -94.4 dBc at ff_hot and the transistors -82.5 dBc. A one-off run of the ff_hot tone integrated the current through the cuts of the reset switches at the virtual grounds (the noise command's island cuts) over each hold: the charge that leaks into the islands has an HD3 of -88.6 dBc, in phase with the transistor HD3 of -83.5 dBc, so leakage is one share. Lengthening the reset switches to 0.5 um, to cut that leakage, made the THD worse (-66.9 dBc), because the reset then settled less well, so that run shows nothing about leakage. The model carries no leakage term yet, and the rest of the difference is not identified. The THD row itself is met at ff_hot with 22 dB of margin. With the stored pull-up bias of the next note the model gives -88.65 dBc at ff_hot and the transistors -80.46 dBc, on the tone read after 60 cycles.
+
+### THD read before the pull-up bias settled
+
+The tone bench read its 32 samples after 4 cycles. The class-AB pull-up's bias, stored on the coupling capacitors and only partly restored in each reset, was then still moving from the reset operating point, so the THD at tt depended on how the run started: -93.24 dBc with the bench's start and -88.81 dBc with the first clk fall 50 ns later (`signoff sim` of scratch copies of the tone bench at tt, extracted core). The model bench compared the model (-94.48 dBc) with its own run of that record and read 1.25 dB.
+
+| Warm-up cycles | bench's start | first clk fall 50 ns later |
+|---|---|---|
+| 4 | -93.24 dBc | -88.81 dBc |
+| 40 | -90.92 dBc | -90.97 dBc |
+| 60 | -90.94 dBc | -91.51 dBc |
+| 80 | | -91.67 dBc |
+| 120 | -91.40 dBc | -91.63 dBc |
+
+gate_load at the end of each reset settles within about 40 cycles and repeats to 1 uV over the record after that, so we take the remaining spread of about 0.5 dB, at harmonics near 11 uV, for the simulator's tolerance. That was not checked further. The record now starts after 60 cycles, where doubling the warm-up moved the THD by 0.46 and 0.11 dB. After 40 cycles doubling moved it by 0.70 dB at the later start. The model then missed model_agreement at tt by 3.54 dB, and the settled THD is 1.6 to 2.9 dB worse than the 4-cycle figure at every corner (model bench under `make records`).
+
+The model took the op-amp's hold transfer from one reset at the operating point, where the pull-up gate sits on vbp_load. A hold of the settled tone at tt starts with the gate about 9 mV lower. The settled curve at 250 ns barely depends on that, but the curve at the read instant does: its cubic coefficient at mid-swing was 0.61e-3, 0.76e-3 and 0.44e-3 per V^3 with the gate shifted by 0, -10 and +10 mV (scratch block runs at tt).
+
+The op-amp's block runs now give the bias as a state, v[n+1] = a v[n] + b(out[n]). Two cycles (reset, hold at a DC level, reset) at five levels, from the operating point and from 10 mV below it, give the share a that one cycle keeps and the shift b that a hold leaves, and the hold transfer is taken at three shifts that span b/(1 - a) and zero. The model runs every hold of the tone from the first clk fall. At tt a = 0.78 and b runs from -0.9 to -3.0 mV over held outputs of 0.29 to 0.67 V, and the whole S/H, given one hold at 0.30, 0.50 and 0.70 V from the operating point, ends the next reset with gate_load 0.0, -1.6 and -3.0 mV off (`signoff sim` of a scratch deck at tt).
+
+The cycle runs must use the clock generator's phase edges. With the op-amp bench's own timing (phi2 and phi2d 0.4 and 1.4 ns after phi1 falls, phi1 1.0 ns after phi2d falls) b at mid-swing was -3.4 mV with 0.4 ns edges and -6.9 mV with 0.1 ns edges, against -2.0 mV with the clock generator's edges. The bench's timing gave the model -92.10 dBc at tt, 1.16 dB from the transistors, but from a bias that the S/H does not store, so it was not kept.
+
+| Corner | transistors, 4 cycles | transistors, 60 cycles | model before | model now |
+|---|---|---|---|---|
+| tt | -92.99 | -90.94 | -94.48 | -93.17 |
+| ss_cold | -89.24 | -87.30 | -89.0 | -88.24 |
+| ss_hot | -78.23 | -75.35 | -77.5 | -75.15 |
+| ff_cold | -95.03 | -93.40 | -97.4 | -97.25 |
+| ff_hot | -82.55 | -80.46 | -94.4 | -88.65 |
+
+The 4-cycle figures are the thd row of the make check of commit 7ce6bd1 and the "before" figures are doc/error_budget.md of that run. The others are the model bench under `make records` (extracted core), whose own tone is the tone bench. model_agreement at tt is 2.23 dB now. With 4 warm-up cycles the model gives -94.63 and -91.22 dBc for the two starts, against -93.24 and -88.81 dBc, so it also shows the start dependence.
+
+Two parts of the difference at tt were looked at and left out. First, the bias on the transistors swings by 4.7 mV at the tone from hold to hold and by 0.6 mV in the model. With the transistors' own sequence of gate_load at the end of every reset (the tone read after 120 cycles), the model's hold transfer gives -91.2 dBc against -91.4 dBc, so most of the difference lies in that sequence. An input ramp of 5 V/us over the reset moves the bias by 3.6 mV in the block runs and by 3.4 mV in the whole S/H, but a term in the mean slope of each reset swung the model's bias by 2.7 mV, 43 degrees late, and gave -93.5 dBc. Second, the hold runs with the clock generator's hold-start edges instead of the bench's gave -93.14 dBc.
+
+The tone bench now takes 315 s of CPU at tt instead of 116 s, and the op-amp's block runs of the model bench about 45 s more.
 
 ### Two layout builds at once
 

@@ -13,11 +13,11 @@ written as such.
 
 | Corner | THD (dBc) | SFDR (dB) | Largest INL (LSB) | Gain error (%) | THD | Linearity |
 |---|---|---|---|---|---|---|
-| tt | -94.5 | 94.5 | 0.015 | 0.509 | met | met |
-| ss_cold | -89.0 | 89.0 | 0.029 | 0.498 | met | met |
-| ss_hot | -77.5 | 77.5 | 0.107 | 0.720 | met | met |
-| ff_cold | -97.4 | 97.4 | 0.011 | 0.439 | met | met |
-| ff_hot | -94.4 | 94.4 | 0.015 | 0.720 | met | met |
+| tt | -93.1 | 93.1 | 0.019 | 0.265 | met | met |
+| ss_cold | -88.1 | 88.1 | 0.032 | 0.312 | met | met |
+| ss_hot | -75.1 | 75.1 | 0.153 | 0.358 | met | met |
+| ff_cold | -97.2 | 97.2 | 0.011 | 0.297 | met | met |
+| ff_hot | -88.6 | 88.6 | 0.041 | 0.318 | met | met |
 
 ![Long spectrum](long_spectrum.png)
 
