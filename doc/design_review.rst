@@ -219,8 +219,8 @@ drawn core and its faults are covered as follows.
      - serious
      - opamp_loop prints the gain over the swing, and the model makes the budget at every
        corner from block runs at the same corner.
-     - The model bench (model_agreement at tt: 1.5 dB), ``make records`` and
-       ``doc/error_budget.md``. The model misses ff_hot by 12 dB, because it carries no leakage
+     - The model bench (model_agreement at tt: 2.2 dB), ``make records`` and
+       ``doc/error_budget.md``. The model misses ff_hot by 8.2 dB, because it carries no leakage
        at the virtual grounds (failure notes).
 
 The landed core was reviewed again from a fresh clone, this time outside the five corners: the
@@ -257,7 +257,7 @@ yet. The benches that judge them are, and the rows that the landed core misses s
        step, and on that basis 1.33 mV is 0.33 %.
      - Settling row (``step.settle_error_pct``) and project row memory (``memory.memory_mv``,
        at most 0.4 mV) at every corner, and ``tests/test_settling.py`` for a tail that spans
-       samples. The landed core misses both at every corner (0.204 to 0.335 % and 1.02 to
+       samples. The landed core misses both at every corner (0.205 to 0.331 % and 1.03 to
        1.88 mV), and both are open in ``signoff/pending``. ``make crossings`` now includes the
        memory bench, which has not run over the grid yet.
    * - The supply sags from 1.32 to 1.0 V in 50 ns during the tone. At ff_hot eight held
@@ -272,8 +272,8 @@ yet. The benches that judge them are, and the rows that the landed core misses s
        say what its 169 and 97 mV were judged against, and the sag bench gives 271.2 mV at
        ff_hot on the schematic, so those figures are not used.
      - Project row sag (``sag.sag_error_mv``, at most 0.78 mV) at every corner, with
-       ``sag_edge_mv`` and ``sag_static_mv`` printed apart. The landed core gives 54.8 to
-       295.5 mV, and the row is open in ``signoff/pending``.
+       ``sag_edge_mv`` and ``sag_static_mv`` printed apart. The landed core gives 58.4 to
+       297.2 mV, and the row is open in ``signoff/pending``.
    * - Settling is 0.94 % at ff, 1.0 V, 125 C and 0.52 % at sf, 1.0 V, 125 C, both with
        high-valued passives, and THD at 0.35 V common mode is -59.8 dBc at the first. pm_reset
        is 52.0 deg at ss, 1.0 V, 125 C and 53.5 deg at fs, 1.32 V, 125 C, both with low-valued

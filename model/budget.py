@@ -22,14 +22,18 @@ its 20 mismatch samples.
 
 The terms add as follows. THD is set by the op-amp's finite gain over the output swing at every
 corner but ff_hot, joined by the op-amp's residual at ss_hot, and the other distortion terms lie
-25 dB or more below it at tt. At ff_hot the model misses the transistors by 12 dB, because it
-carries no leakage into the virtual grounds (see the model bench's docstring). The op-amp's noise in hold is the largest noise term at every corner. Feedthrough
-is the lag of the C2 path behind C1 at the tone, k omega Ron C2, which equation (1) does not
-cancel. Neither settling figure of the model is a good guide to the step bench's. The estimate
-with slewing and a linear tail treats the op-amp as one pole at beta fu and the slopes of
-opamp_slew as slew limits, and it lies between 0.4 and 50 times the row's figure over the
-corners. The op-amp's residual is read against a settled hold 250 ns long, so it also holds the
-slow tail that the step bench fits as droop. Only the residual enters the THD.
+21 dB or more below it at tt. Both op-amp terms are taken at the class-AB pull-up bias that each
+hold of the tone starts with, which earlier holds leave on the coupling capacitors. At ff_hot the
+model misses the transistors by 8.2 dB, because it carries no leakage into the virtual grounds,
+and at tt it gives less than the transistors' change of the stored bias from hold to hold (see
+the model bench's docstring). The op-amp's noise in hold is the largest noise term at every
+corner. Feedthrough is the lag of the C2 path behind C1 at the tone, k omega Ron C2, which
+equation (1) does not cancel. Neither settling figure of the model is a good guide to the step
+bench's. The estimate with slewing and a linear tail treats the op-amp as one pole at beta fu and
+the slopes of opamp_slew as slew limits, and it lies between 0.04 and 4 times the row's figure
+over the corners. The op-amp's residual is read against a settled hold 250 ns long at the bias
+that a run of the other sign leaves, and it is far below the row, whose step follows a run of
+the other sign and so also holds the memory of earlier samples. Only the residual enters the THD.
 """
 
 # (label, source, figure in model.json, format) or (label, source, row of values.csv, format)
