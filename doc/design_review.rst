@@ -413,3 +413,8 @@ reviewed by hand, with single-device operating points at the landed sizes and sh
      - minor
      - Record after 60 cycles. The model carries the stored bias from cycle runs.
      - model_agreement at tt, ``tests/test_charge.py``.
+   * - ff_hot loop bench on an extraction with every finger a device: pm_reset 54.0 deg,
+       because the kit divides cfrw by ng.
+     - minor
+     - The benches simulate merged fingers, and the datasheet says so.
+     - ``make extract`` (``layout/parallel.py``) and ``tests/test_parallel.py``.

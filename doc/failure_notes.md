@@ -227,6 +227,12 @@ Over the 32 points of `make crossings` (extracted core, every row's bench) pm_re
 
 The first drawn core had one cut on every via level and the nulling resistor at the far end of the compensation row. A one-off Magic resistance extraction (typical figures) put about 249 ohm in series with the 500 ohm nulling resistor (68 ohm on first, 84 ohm on miller, of which 160 um of Metal3 bus, and 96 ohm on out) and about 123 ohm in the reset path from out to the p-side g plates. The benches simulate a capacitance-only extraction, so none of it was seen. Every terminal, capacitor stack and resistor end now has a via array through the shared helpers, the op-amp's stubs are 0.5 um with four-cut landings and its spines 1 um, the nulling resistor sits beside Cc's top plate, and the branch's plate buses and drops are wider. That leaves 61 ohm and 36 ohm, mostly metal, and with those added to a scratch copy of the extracted op-amp settling at ss_hot is 0.294 % against 0.1 %, so the compensation must also cover the drawn wiring ("Drawn core", section "Vias and series resistance", has the split and the cut counts).
 
+### Datasheet rows from an older step bench, and merged fingers
+
+The datasheet and the README showed the settling row as met (0.0049 to 0.0558 %), because their tables came from the make check of commit 7ce6bd1, before the step bench read the first sample after a run of the other sign. The step bench as it stands missed at every corner in `signoff sim`, and the datasheet's open items left out the memory and sag misses of the same cause. The tables now come from the make check of commit e1995e5, where settling is 0.205 to 0.331 %, memory 1.03 to 1.88 mV and sag 58.4 to 297.2 mV, all marked missed, and the open items name all three.
+
+The datasheet also said that its extracted figures merge the parallel fingers, but not that pm_reset depends on it. The kit's lv MOS card sets the outer fringe capacitance cfrw to 2e-16 / ng, so a netlist that keeps each finger as a device of its own carries ng times the schematic's fringe capacitance. At ff_hot the S/H's loop bench read pm_reset 54.01 deg on Magic's netlist with every finger apart against 55.59 deg merged, and opamp_loop 55.18 against 56.82 deg, with the op-amp's input capacitance at 0.540 against 0.434 pF (`signoff sim` at ff_hot, once on each netlist). The datasheet now says so beside its statement of the extraction.
+
 ## Model of errors and noise
 
 ### Settling term from the step's slopes
