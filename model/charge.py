@@ -97,13 +97,16 @@ def across_shifts(shifts, curves):
     if shifts.size < 2 or shifts.size != len(curves) or np.any(np.diff(shifts) <= 0):
         raise ValueError(f"bias shifts {shifts} do not rise or do not match {len(curves)} curves")
 
+    # Lagrange basis: the other shifts of each curve, found once
+    others = [[float(shifts[other]) for other in range(shifts.size) if other != index] for index in range(shifts.size)]
+
     def value(vout, shift):
         vout, shift = np.broadcast_arrays(np.asarray(vout, dtype=float), np.asarray(shift, dtype=float))
         total = np.zeros(vout.shape)
-        for index, curve in enumerate(curves):
+        for own, rest, curve in zip(shifts, others, curves):
             weight = np.ones(vout.shape)
-            for other in np.delete(np.arange(shifts.size), index):
-                weight = weight * (shift - shifts[other]) / (shifts[index] - shifts[other])
+            for other in rest:
+                weight = weight * (shift - other) / (own - other)
             total = total + weight * curve(vout)
         return total
     return value
